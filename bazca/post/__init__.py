@@ -1,0 +1,1 @@
+"""Post scripts of the channel benches, run after each ngspice run."""

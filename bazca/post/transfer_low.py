@@ -1,0 +1,4 @@
+from bazca.post.transfer import transfer
+
+if __name__ == "__main__":
+    transfer("low")

@@ -1,0 +1,196 @@
+"""Writes the phase and charge sources of the channel benches, and the schedule their post scripts read.
+
+Generated files: every *.inc and *.csv in this folder. Run `python3 benches/patterns/make_patterns.py`
+from the repository root; the output is the same for every run (fixed seed).
+"""
+
+import csv
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).parent
+SEED = 500_2026
+EDGE = 2e-9
+SOURCE_OHMS = 200
+SETTLE = 8e-6                      # supply ramp of 1 us, then the bias settles
+PERIOD = 2e-6
+FULL_SCALE = {"high": 15e-15, "low": 150e-15}
+
+# PHASES OF ONE NORMAL PERIOD (start, end)
+NORMAL = {
+    "rst": (0.0, 150e-9),
+    "rst2": (0.0, 300e-9),
+    "shr": (320e-9, 730e-9),
+    "charge": (760e-9, 780e-9),
+    "shs": (800e-9, 1950e-9),
+}
+READ_DELAY = 250e-9                # both outputs read this long after the SHS falling edge
+
+
+@dataclass
+class Event:
+    kind: str
+    charge: float
+    length: float
+    phases: dict
+
+
+@dataclass
+class Pattern:
+    name: str
+    range_high: bool
+    events: list = field(default_factory=list)
+
+
+def normal(charge, kind="event"):
+    return Event(kind, charge, PERIOD, dict(NORMAL))
+
+
+def reset_stretched(charge, shr_fall):
+    """Reset phases long enough for every node to settle, then the normal signal timing."""
+    phases = {
+        "rst": (0.0, 1000e-9),
+        "rst2": (0.0, 2000e-9),
+        "shr": (2020e-9, shr_fall),
+        "charge": (shr_fall + 30e-9, shr_fall + 50e-9),
+        "shs": (shr_fall + 70e-9, shr_fall + 1220e-9),
+    }
+    return Event("stretch_reset", charge, shr_fall + 1220e-9 + 380e-9, phases)
+
+
+def signal_stretched(charge, shs_fall):
+    """Normal reset timing, then a signal window long enough for V2 to settle fully."""
+    phases = dict(NORMAL)
+    phases["shs"] = (800e-9, shs_fall)
+    return Event("stretch_signal", charge, shs_fall + 400e-9, phases)
+
+
+def pulse_points(start, end, level):
+    return [(start, 0.0), (start + EDGE, level), (end - EDGE, level), (end, 0.0)]
+
+
+def logic_points(pattern, name):
+    """PWL corners of one logic phase; RST and RST2 are held high while the bias settles."""
+    held = name in ("rst", "rst2")
+    points = [(0.0, 1.0 if held else 0.0)]
+    time = SETTLE
+    for event in pattern.events:
+        start, end = event.phases[name]
+        if held and start == 0.0:
+            points.append((time + end, 1.0))
+            points.append((time + end + EDGE, 0.0))
+        else:
+            points += [(time + start, 0.0), (time + start + EDGE, 1.0),
+                       (time + end, 1.0), (time + end + EDGE, 0.0)]
+        time += event.length
+        if held and event is not pattern.events[-1]:
+            points.append((time, 0.0))
+            points.append((time + EDGE, 1.0))
+    return points
+
+
+def charge_points(pattern):
+    points = [(0.0, 0.0)]
+    time = SETTLE
+    for event in pattern.events:
+        start, end = event.phases["charge"]
+        # a trapezoid of 2 ns edges carries its level for (end - start - EDGE)
+        level = event.charge / (end - start - EDGE)
+        if level > 0:
+            points += pulse_points(time + start, time + end, level)
+        time += event.length
+    return points
+
+
+def pwl(points, scale=""):
+    pairs = [f"{t * 1e9:.3f}n {value:.9g}{scale}" for t, value in points]
+    lines = []
+    for index in range(0, len(pairs), 6):
+        lines.append("+ " + " ".join(pairs[index:index + 6]))
+    return "\n".join(lines)
+
+
+def logic_pwl(points):
+    pairs = [f"{t * 1e9:.3f}n {{{'vdd' if value else '0'}}}" for t, value in points]
+    lines = []
+    for index in range(0, len(pairs), 6):
+        lines.append("+ " + " ".join(pairs[index:index + 6]))
+    return "\n".join(lines)
+
+
+def stop_time(pattern):
+    """The last period's read falls after its own end, in the read window."""
+    return SETTLE + sum(event.length for event in pattern.events) + 500e-9
+
+
+def write(pattern):
+    text = [f"* {pattern.name}: phases and detector charge, written by benches/patterns/make_patterns.py"]
+    level = "{vdd}" if pattern.range_high else "0"
+    text.append(f"Vrange range_drive 0 {level}")
+    text.append(f"Rrange range_drive range {SOURCE_OHMS}")
+    for name in ("rst", "rst2", "shr", "shs"):
+        text.append(f"V{name} {name}_drive 0 PWL(")
+        text.append(logic_pwl(logic_points(pattern, name)) + " )")
+        text.append(f"R{name} {name}_drive {name} {SOURCE_OHMS}")
+    text.append("* electrons collected: charge leaves IN")
+    text.append("Idet in 0 PWL(")
+    text.append(pwl(charge_points(pattern)) + " )")
+    text.append(f".param tstop={stop_time(pattern) * 1e6:.4f}u")
+    (HERE / f"{pattern.name}.inc").write_text("\n".join(text) + "\n")
+
+    with open(HERE / f"{pattern.name}.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        handle.write(f"# written by benches/patterns/make_patterns.py; range {'high' if pattern.range_high else 'low'}\n")
+        writer.writerow(["index", "kind", "charge_fc", "reset_edge_ns", "signal_edge_ns", "read_ns",
+                         "reset_settle_ns", "signal_settle_ns"])
+        time = SETTLE
+        for index, event in enumerate(pattern.events):
+            shr_fall = time + event.phases["shr"][1]
+            shs_fall = time + event.phases["shs"][1]
+            writer.writerow([index, event.kind, f"{event.charge * 1e15:.6f}",
+                             f"{shr_fall * 1e9:.3f}", f"{shs_fall * 1e9:.3f}",
+                             f"{(shs_fall + READ_DELAY) * 1e9:.3f}",
+                             f"{(event.phases['shr'][1] - event.phases['rst2'][1]) * 1e9:.3f}",
+                             f"{(event.phases['shs'][1] - event.phases['charge'][1]) * 1e9:.3f}"])
+            time += event.length
+
+
+def events_pattern(rng):
+    full = FULL_SCALE["high"]
+    pattern = Pattern("events_high", True)
+    pattern.events += [normal(0.0, "warmup"), normal(full, "warmup")]
+    pattern.events += [normal(charge) for charge in rng.uniform(0.0, full, 100)]
+    # Two stretched copies of each sample give the settled value and the slow drift
+    # from input current, which the post script takes out by a straight line.
+    pattern.events += [normal(full, "reference"), normal(full, "reference"),
+                       reset_stretched(full, 3000e-9), reset_stretched(full, 4000e-9),
+                       normal(full, "reference"),
+                       signal_stretched(full, 5000e-9), signal_stretched(full, 9000e-9)]
+    return pattern
+
+
+def transfer_pattern(range_name):
+    full = FULL_SCALE[range_name]
+    pattern = Pattern(f"transfer_{range_name}", range_name == "high")
+    pattern.events.append(normal(full, "warmup"))
+    charges = list(np.linspace(0.0, full, 11)) + [0.01 * full, 0.03 * full]
+    pattern.events += [normal(charge) for charge in charges]
+    return pattern
+
+
+def pedestal_pattern():
+    pattern = Pattern("pedestal", True)
+    pattern.events += [normal(0.0, "warmup"), normal(0.0)]
+    return pattern
+
+
+def main():
+    rng = np.random.default_rng(SEED)
+    for pattern in (events_pattern(rng), transfer_pattern("high"), transfer_pattern("low"), pedestal_pattern()):
+        write(pattern)
+
+
+if __name__ == "__main__":
+    main()
