@@ -4,8 +4,6 @@ Charge amplifier noise at V2 in the high range, for the ENC after CDS
 .include circuits/second_stage.spice
 .include circuits/sample_hold.spice
 
-.param ileak = 0.1p
-
 * SUPPLY AND PHASES
 * The transient starts in reset, where every node is defined, and takes the
 * levels after a second reset at 2 us. For the noise analysis the series DC
@@ -42,31 +40,29 @@ Iq 0 in dc 0 ac 1
 
 * HELD NODES
 * In .noise every switch is off, so the DC level of each held node would be set
-* by gate current through 100 Gohm paths. Each node is tied instead through a
-* noiseless inductor to a source at its level after the reset, and the bench
-* switches open those paths during the transient that finds the levels.
+* by gate current through paths of 100 Gohm or more. Each held node is tied
+* instead through a noiseless inductor to the node that its reset switch ties it
+* to, so the operating point is the reset level with every loop closed at DC.
+* The bench switches keep these paths open during the transient.
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 Vhold hold 0 0
-Vhin hold_in 0 0.4
-Shin in hold_in_l hold 0 hold_switch
-Lhin hold_in_l hold_in 1e12
-Vhref hold_ref 0 0.4
-Shref xcsa.refg hold_ref_l hold 0 hold_switch
-Lhref hold_ref_l hold_ref 1e12
-Vhlow hold_low 0 0.4
-Shlow xcsa.lowcap hold_low_l hold 0 hold_switch
-Lhlow hold_low_l hold_low 1e12
-Vhcx hold_cx 0 0.4
-Shcx xcsa.compx hold_cx_l hold 0 hold_switch
-Lhcx hold_cx_l hold_cx 1e12
-Vhx hold_x 0 0.5
-Shx xst2.x hold_x_l hold 0 hold_switch
-Lhx hold_x_l hold_x 1e12
+Shin in hold_in hold 0 hold_switch
+Lhin hold_in vcsa 1e12
+Shlow xcsa.lowcap hold_low hold 0 hold_switch
+Lhlow hold_low in 1e12
+Shcx xcsa.compx hold_cx hold 0 hold_switch
+Lhcx hold_cx vcsa 1e12
+Shref xcsa.refg hold_ref hold 0 hold_switch
+Lhref hold_ref vref1 1e12
+Shx xst2.x hold_x hold 0 hold_switch
+Lhx hold_x v2 1e12
+Shvr xst2.vr hold_vr hold 0 hold_switch
+Lhvr hold_vr vref2 1e12
 
-* The detector leakage enters as the shot noise of a resistor of 2kT/(qI)
-* across the IN hold path, which carries no DC current. Its value is set for
-* the run temperature in the control section.
-Rleak in hold_in 1e12
+* The 0.1 pA detector leakage enters as the shot noise of a resistor of
+* 2kT/(qI) across the IN hold path, which carries no DC current. Its value is
+* set for the run temperature in the control section.
+Rleak in vcsa 1e12
 
 * NOISE CHECKS
 * Isolated copies of the leakage resistor and of an rppd resistor show that
@@ -80,7 +76,7 @@ Irppdcheck 0 rppd_check dc 0 ac 1
 set wr_singlescale
 op
 setplot new
-set servo = $curplot
+set results = $curplot
 let boltzmann = 1.380649e-23
 let charge = 1.602176634e-19
 let current = 0.1e-12
@@ -94,92 +90,35 @@ alter rleakcheck = rshot
 * RESET LEVELS
 tran 0.5n 2.7u 0 2n
 let window = (time ge 2.65u)*(time le 2.7u)
-let level_in = mean(v(in)*window)/mean(window)
-let level_ref = mean(v(xcsa.refg)*window)/mean(window)
-let level_low = mean(v(xcsa.lowcap)*window)/mean(window)
-let level_cx = mean(v(xcsa.compx)*window)/mean(window)
-let level_x = mean(v(xst2.x)*window)/mean(window)
 let level_vcsa = mean(v(vcsa)*window)/mean(window)
 let level_v2 = mean(v(v2)*window)/mean(window)
-settype notype level_in level_ref level_low level_cx level_x level_vcsa level_v2
+settype notype level_vcsa level_v2
 set tranplot = $curplot
-setplot $servo
-let level_in = {$tranplot}.level_in
-let level_ref = {$tranplot}.level_ref
-let level_low = {$tranplot}.level_low
-let level_cx = {$tranplot}.level_cx
-let level_x = {$tranplot}.level_x
+setplot $results
 let level_vcsa = {$tranplot}.level_vcsa
 let level_v2 = {$tranplot}.level_v2
 
 * HOLD PATHS CLOSED
+* The paths close while the reset switches are still on, and only then do RST
+* and RST2 go low, so each operating point starts next to its answer.
 let supply = @vdd[dc]
+alter vhold dc = 1
+op
+setplot $results
 alter vrstlow dc = -supply
 alter vrst2low dc = -supply
-alter vhold dc = 1
-alter vhin dc = level_in
-alter vhref dc = level_ref
-alter vhlow dc = level_low
-alter vhcx dc = level_cx
-alter vhx dc = level_x
-
-* The amplifiers are open loop at DC, so the IN and X sources are trimmed by
-* bisection until VCSA and V2 sit at their levels from the transient.
-let low = level_in - 20m
-let high = level_in + 20m
-let step = 0
-while step < 36
-  let middle = (low + high)/2
-  alter vhin dc = middle
-  op
-  let output = v(vcsa)
-  set opplot = $curplot
-  setplot $servo
-  let output = {$opplot}.output
-  if output > level_vcsa
-    let low = middle
-  else
-    let high = middle
-  end
-  let step = step + 1
-end
-let trim_in = (low + high)/2
-alter vhin dc = trim_in
-
-let low = level_x - 20m
-let high = level_x + 20m
-let step = 0
-while step < 36
-  let middle = (low + high)/2
-  alter vhx dc = middle
-  op
-  let output = v(v2)
-  set opplot = $curplot
-  setplot $servo
-  let output = {$opplot}.output
-  if output > level_v2
-    let low = middle
-  else
-    let high = middle
-  end
-  let step = step + 1
-end
-let trim_x = (low + high)/2
-alter vhx dc = trim_x
 
 * OPERATING POINT AND PATH RESISTANCES
 op
 let op_vcsa = v(vcsa)
 let op_v2 = v(v2)
 set opplot = $curplot
-setplot $servo
+setplot $results
 let op_vcsa = {$opplot}.op_vcsa
 let op_v2 = {$opplot}.op_v2
 settype notype op_vcsa op_v2
 let vcsa_error_mv = (op_vcsa - level_vcsa)*1e3
 let v2_error_mv = (op_v2 - level_v2)*1e3
-let in_trim_uv = (trim_in - level_in)*1e6
-let x_trim_uv = (trim_x - level_x)*1e6
 let g_srst = @n.xcsa.xsrst.nsg13_lv_nmos[gds]
 let g_srange = @n.xcsa.xsrange.nsg13_lv_nmos[gds]
 let g_srr = @n.xcsa.xsrr.nsg13_lv_nmos[gds]
@@ -187,30 +126,31 @@ let g_sref = @n.xcsa.xsref.nsg13_lv_nmos[gds]
 let g_scr = @n.xcsa.xscr.nsg13_lv_nmos[gds]
 let g_scs = @n.xcsa.xscs.nsg13_lv_nmos[gds]
 let g_st2 = @n.xst2.xsr.nsg13_lv_nmos[gds] + @n.xst2.xsrp.nsg13_lv_pmos[gds]
+let g_vr = @n.xst2.xsv.nsg13_lv_nmos[gds] + @n.xst2.xsvp.nsg13_lv_pmos[gds]
 let path_in_gohm = 1e-9/(g_srst + g_srange + g_srr)
 let path_ref_gohm = 1e-9/g_sref
 let path_low_gohm = 1e-9/(g_srange + g_srr)
 let path_cx_gohm = 1e-9/(g_scr + g_scs)
 let path_x_gohm = 1e-9/g_st2
+let path_vr_gohm = 1e-9/g_vr
 let gate_in_pa = @n.xcsa.xmp1.nsg13_lv_pmos[ige]*1e12
 let gate_ref_pa = @n.xcsa.xmp2.nsg13_lv_pmos[ige]*1e12
 echo "vcsa_op_error_mv = $&vcsa_error_mv"
 echo "v2_op_error_mv = $&v2_error_mv"
-echo "in_trim_uv = $&in_trim_uv"
-echo "x_trim_uv = $&x_trim_uv"
 echo "path_in_gohm = $&path_in_gohm"
 echo "path_ref_gohm = $&path_ref_gohm"
 echo "path_lowcap_gohm = $&path_low_gohm"
 echo "path_compx_gohm = $&path_cx_gohm"
 echo "path_x_gohm = $&path_x_gohm"
+echo "path_vr_gohm = $&path_vr_gohm"
 echo "gate_in_pa = $&gate_in_pa"
 echo "gate_ref_pa = $&gate_ref_pa"
-write enc_levels.raw level_vcsa level_v2 op_vcsa op_v2 path_in_gohm path_ref_gohm path_low_gohm path_cx_gohm path_x_gohm
+write enc_levels.raw level_vcsa level_v2 op_vcsa op_v2 path_in_gohm path_ref_gohm path_low_gohm path_cx_gohm path_x_gohm path_vr_gohm
 
 * NOISE AND GAIN, 2 PF
 noise v(v2) iq dec 20 10 1e9 1
 setplot previous
-write enc_noise.raw onoise_spectrum onoise_n.xcsa.xsrst.nsg13_lv_nmos onoise_n.xcsa.xsrange.nsg13_lv_nmos onoise_n.xcsa.xsrr.nsg13_lv_nmos onoise_n.xcsa.xsref.nsg13_lv_nmos onoise_n.xcsa.xscr.nsg13_lv_nmos onoise_n.xcsa.xscs.nsg13_lv_nmos onoise_n.xst2.xsr.nsg13_lv_nmos onoise_n.xst2.xsrp.nsg13_lv_pmos onoise_rleak onoise_n.xcsa.xmp1.nsg13_lv_pmos onoise_n.xcsa.xmp2.nsg13_lv_pmos onoise_n.xcsa.xmn1.nsg13_lv_nmos onoise_n.xcsa.xmn2.nsg13_lv_nmos
+write enc_noise.raw onoise_spectrum onoise_n.xcsa.xsrst.nsg13_lv_nmos onoise_n.xcsa.xsrange.nsg13_lv_nmos onoise_n.xcsa.xsrr.nsg13_lv_nmos onoise_n.xcsa.xsref.nsg13_lv_nmos onoise_n.xcsa.xscr.nsg13_lv_nmos onoise_n.xcsa.xscs.nsg13_lv_nmos onoise_n.xst2.xsr.nsg13_lv_nmos onoise_n.xst2.xsrp.nsg13_lv_pmos onoise_n.xst2.xsv.nsg13_lv_nmos onoise_n.xst2.xsvp.nsg13_lv_pmos onoise_rleak onoise_n.xcsa.xmp1.nsg13_lv_pmos onoise_n.xcsa.xmp2.nsg13_lv_pmos onoise_n.xcsa.xmn1.nsg13_lv_nmos onoise_n.xcsa.xmn2.nsg13_lv_nmos
 ac dec 10 1e3 1e6
 write enc_gain.raw v(v2)
 
@@ -233,7 +173,7 @@ set rppdplot = $curplot
 ac lin 2 1e4 2e4
 let rppd_value = mag(v(rppd_check))
 set acplot = $curplot
-setplot $servo
+setplot $results
 let leak_density = {$leakplot}.onoise_spectrum
 let rppd_density = {$rppdplot}.onoise_spectrum
 let rppd_value = {$acplot}.rppd_value
@@ -241,5 +181,6 @@ let leak_noise_ratio = mean(leak_density)/rshot/sqrt(2*charge*current)
 let rppd_noise_ratio = mean(rppd_density)/sqrt(4*boltzmann*kelvin*mean(rppd_value))
 echo "leak_noise_ratio = $&leak_noise_ratio"
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
+write enc_checks.raw leak_noise_ratio rppd_noise_ratio
 .endc
 .end

@@ -30,6 +30,7 @@ Lhref xcsa.refg vref1 1e12
 Lhlow xcsa.lowcap in 1e12
 Lhcx xcsa.compx vcsa 1e12
 Lhx xst2.x v2 1e12
+Lhvr xst2.vr vref2 1e12
 
 * TEST CURRENTS
 * The loop closes inside the block, so it is found from the port admittances at
@@ -48,6 +49,7 @@ let supply = @vdd[dc]
 * reset configuration runs first, with every switch closed, so the others start
 * from its solution. A failed operating point would fall back to a transient
 * that the inductors never let settle.
+
 * RESET
 alter vrange dc = supply
 alter vrst dc = supply

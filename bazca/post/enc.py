@@ -12,6 +12,7 @@ TS = 1.22e-6                     # reset sample to signal sample
 GAIN_FREQUENCY = 1e4             # the charge gain is flat here, far from every pole
 SHARE_LIMIT_PCT = 1.0
 LEVEL_LIMIT_V = 0.05
+DENSITY_TOLERANCE = 0.05         # of the leakage and rppd noise checks
 
 # Off switches that form the DC path of each held node
 PATHS = {
@@ -19,6 +20,7 @@ PATHS = {
     "ref": ("xcsa.xsref",),
     "compx": ("xcsa.xscr", "xcsa.xscs"),
     "x": ("xst2.xsr", "xst2.xsrp"),
+    "vr": ("xst2.xsv", "xst2.xsvp"),
 }
 OTHERS = {
     "leak": ("rleak",),
@@ -61,6 +63,12 @@ def main():
         error = float(levels[f"op_{node}"].real[0] - levels[f"level_{node}"].real[0])
         if abs(error) > LEVEL_LIMIT_V:
             failures.append(f"{node} sits {error * 1e3:.1f} mV from its reset level in the noise operating point")
+
+    checks = read_raw(run_folder() / "enc_checks.raw")[0]
+    for name in ("leak_noise_ratio", "rppd_noise_ratio"):
+        ratio = float(checks[name].real[0])
+        if abs(ratio - 1.0) > DENSITY_TOLERANCE:
+            failures.append(f"{name} is {ratio:.3f}, so a noise source does not make its density")
 
     plot = read_raw(run_folder() / "enc_noise.raw")[0]
     freq = plot.scale.real
