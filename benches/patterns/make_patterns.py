@@ -35,6 +35,7 @@ class Event:
     charge: float
     length: float
     phases: dict
+    range_high: bool = None          # None keeps the pattern's range
 
 
 @dataclass
@@ -91,6 +92,19 @@ def logic_points(pattern, name):
     return points
 
 
+def range_points(pattern):
+    """RANGE changes only while RST is high, 10 ns into the period."""
+    level = pattern.range_high
+    points = [(0.0, 1.0 if level else 0.0)]
+    time = SETTLE
+    for event in pattern.events:
+        if event.range_high is not None and event.range_high != level:
+            points += [(time + 10e-9, 1.0 if level else 0.0), (time + 10e-9 + EDGE, 1.0 if event.range_high else 0.0)]
+            level = event.range_high
+        time += event.length
+    return points
+
+
 def charge_points(pattern):
     points = [(0.0, 0.0)]
     time = SETTLE
@@ -127,8 +141,12 @@ def stop_time(pattern):
 
 def write(pattern):
     text = [f"* {pattern.name}: phases and detector charge, written by benches/patterns/make_patterns.py"]
-    level = "{vdd}" if pattern.range_high else "0"
-    text.append(f"Vrange range_drive 0 {level}")
+    points = range_points(pattern)
+    if len(points) == 1:
+        text.append(f"Vrange range_drive 0 {'{vdd}' if pattern.range_high else '0'}")
+    else:
+        text.append("Vrange range_drive 0 PWL(")
+        text.append(logic_pwl(points) + " )")
     text.append(f"Rrange range_drive range {SOURCE_OHMS}")
     for name in ("rst", "rst2", "shr", "shs"):
         text.append(f"V{name} {name}_drive 0 PWL(")
@@ -180,6 +198,23 @@ def transfer_pattern(range_name):
     return pattern
 
 
+def modes_pattern():
+    """An overload of three times full scale, then range changes, each followed by full-scale events."""
+    high, low = FULL_SCALE["high"], FULL_SCALE["low"]
+    pattern = Pattern("modes", True)
+    pattern.events += [normal(0.0, "warmup"), normal(high, "high_reference"), normal(3 * high, "overload"),
+                       normal(high, "after_overload")]
+    for kind in ("low_after_change", "low_reference"):
+        event = normal(low, kind)
+        event.range_high = False
+        pattern.events.append(event)
+    for kind in ("high_after_change", "high_reference"):
+        event = normal(high, kind)
+        event.range_high = True
+        pattern.events.append(event)
+    return pattern
+
+
 def pedestal_pattern():
     pattern = Pattern("pedestal", True)
     pattern.events += [normal(0.0, "warmup"), normal(0.0)]
@@ -188,7 +223,8 @@ def pedestal_pattern():
 
 def main():
     rng = np.random.default_rng(SEED)
-    for pattern in (events_pattern(rng), transfer_pattern("high"), transfer_pattern("low"), pedestal_pattern()):
+    for pattern in (events_pattern(rng), transfer_pattern("high"), transfer_pattern("low"), modes_pattern(),
+                    pedestal_pattern()):
         write(pattern)
 
 
