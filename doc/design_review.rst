@@ -120,3 +120,39 @@ Second reading of the plan
      - VREF2 aimed near 0.55 V cold and 0.63 V hot at 1.08 V, and room at the top of the
        follower widened.
      - crossing runs outside CI (not run yet, listed in ``signoff/pending``)
+
+Results
+-------
+
+The figures below are from the schematic netlists: the spec checks of ``signoff run`` at the
+four corners, and one run of ``make headroom``, which reads every transistor's margin of Vds
+over its saturation voltage at the end of reset and with a full-scale charge, in both ranges.
+
+- R1: the follower has W/L 800 and runs at 10 uA with a cascoded source. The two small charges
+  of the transfer benches are on the fitted line: INL is at most 0.058% FS (high range) and
+  0.073% FS (low range) over the corners. The headroom run shows the cascoded follower source
+  of OUTR 37 mV below saturation at ss_hot while OUTR holds its reset level, which moves the
+  held level but not the slope.
+- R2: VREF2 is 0.54 V at ss_cold, 0.62 V at ss_hot and 0.66 V at ff_hot. Gain and INL are met
+  at every corner. The headroom run shows one NMOS cascode of the second stage 83 mV below
+  saturation at ff_hot with V2 at full scale, and one PMOS cascode of the CSA 34 mV below at
+  ff_hot. Neither shows in INL.
+- R3: every held-node path carries less than 0.01% of the output noise at every corner.
+- R4: the gain is centred between ss_hot and ff_hot (18.13 and 21.82 mV/fC in the high range,
+  1.817 and 2.187 mV/fC in the low range).
+- R5: at ss_cold the range switch is 1.06 kohm, the hold switches 14.4 kohm (a 14 ns tracking
+  pole with 1 pF), the CSA reset switch 38 kohm and the stage-2 reset switch 14 kohm.
+  phase_margin_low is at least 95 degrees.
+- R6: the reset configuration keeps 68 degrees or more. settle_history_pct is 0.65% FS at
+  ss_cold, and overload_recovery misses at ss_hot (0.71% FS), both from the slow reset of the
+  second stage, and both are pending.
+- R7: settle_reset_pct is 0.21% FS at tt, 0.45% at ss_cold and 0.29% at ss_hot against 0.2%,
+  pending. The pedestal is within 1 mV at every corner.
+- R8: the stage-2 pole is 113 ns at tt, 141 ns at ss_cold, 143 ns at ss_hot and 93 ns at ff_hot.
+  settle_signal_pct is at most 0.045% FS.
+- S1: the CSA output in the ``.noise`` operating point is within 18 mV of its reset level and
+  V2 within 1.3 mV at every corner.
+- S2: the three start-up runs take at most 3.4 us at every corner. The planted start-up fault
+  holds the bias at zero current at tt, ss_cold and ss_hot.
+- S3: settle_signal_pct is at most 0.045% FS. The reset samples miss, as under R7.
+- S4: not run yet.

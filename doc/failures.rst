@@ -25,6 +25,37 @@ Bias
   5% of its final value, which a VDD/3 divider for VREF1 and a 0.32 V/V share for VREF2 break.
   Fix: VDD shares held to 8% (VREF1) and 18% (VREF2).
 
+Charge amplifier
+----------------
+
+- **Internal node shorted to the RANGE pin.** A node named ``range`` inside the block is the
+  same net as the pin, because SPICE names are not case-sensitive. Fix: renamed.
+- **Mirror currents 30% off.** Finger widths of the mirror devices differed. Fix: unit fingers
+  throughout.
+- **Cascode branch at 38 uA instead of 15 uA.** The branch current is the small difference of a
+  sink and a pair device. Fix: the sink diode is held at the fold-node Vds by a cascode replica.
+- **Gain 9% low.** A single folded cascode reaches a DC gain of only about 500 with this kit's
+  NMOS (gm/gds of 20 to 40 at 0.2 V). Fix: a PMOS common-source output stage with Miller
+  compensation, which brings the loop-gain error to about 0.2%.
+- **Reset configuration at 49 degrees.** Fix: a larger Miller nulling resistor and the extra
+  compensation capacitor switched in during RST.
+- **Release step 20 mV larger than needed.** The RST compensation switch kicked VOUT while the
+  reset switch still conducted. Fix: a delayed copy of RST with a slow falling edge.
+- **Reset margin cut to 57 degrees by a larger top mirror.** Fix: reverted.
+- **40 pA into IN from the MOS dummy of the reset switch.** Its gate current drifted IN. Fix: a
+  2.9 fF MIM capacitor driven from the RST complement in place of the dummy.
+- **ENC of 693 e- at ss_hot.** The top-mirror input node sat too low and a branch cascode
+  collapsed to 66 mV, so the bias noise no longer cancelled. Fix: top mirror resized, fold node
+  lowered, output PMOS narrowed.
+- **Noiseless leakage resistor in the enc bench.** A value written with ``temper`` made the
+  resistor noiseless. Fix: value set in the control section, with a density check in the post
+  script.
+- **Noise operating point failed at ss_cold.** ``.nodeset`` broke the operating point, and
+  bench sources trimmed by bisection did not converge at the corners. Fix: each held node is
+  tied to the node its reset switch ties it to, and the inductor paths close while the channel
+  is still in reset.
+- **Measure lines read as figures.** Fix: vector arithmetic in place of ``meas``.
+
 Second stage and sample-and-hold
 --------------------------------
 
@@ -54,3 +85,16 @@ Whole channel
   0.5 mV/us while SHS tracks, from current into IN, so a single stretched sample 9 us later reads
   the drift as settling error. Fix in the measurement: two stretched copies of each sample, and
   the settled value at the normal edge taken from the straight line through them.
+- **Channel gain 2.6% high at tt, 22.53 mV/fC at ff_hot.** Cf_hi of 100 fF puts the gain
+  at nominal at tt, and the MIM corners alone then spread it by 0.916 to 1.101. Fix: every
+  feedback strip is 103 fF, which centres the gain between ss_hot and ff_hot.
+- **Settling misses at the reset sample (open).** settle_reset_pct is 0.21% FS at tt, 0.45% at
+  ss_cold and 0.29% at ss_hot, and the reset sample depends on the event before it (0.65% FS at
+  ss_cold). Cause: after a large event the second stage slews back for most of the 300 ns of
+  RST2 and has not settled when RST2 falls. After three times full scale at ss_hot V2 starts
+  from the bottom rail and is still 23 mV off at the SHR edge (overload_recovery 0.71% FS).
+  Not fixed yet; the rows are pending.
+- **ENC of 369 to 473 e- against 250 (open).** The second stage adds 210 to 360 e- because its
+  source degeneration halves the pair's transconductance, so its folding sources and mirror
+  count four times. The input pair adds 210 to 280 e- and the bias 90 to 140 e-. Not fixed
+  yet; the row is pending.
