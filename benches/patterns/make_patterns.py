@@ -118,20 +118,17 @@ def charge_points(pattern):
     return points
 
 
-def pwl(points, scale=""):
-    pairs = [f"{t * 1e9:.3f}n {value:.9g}{scale}" for t, value in points]
-    lines = []
-    for index in range(0, len(pairs), 6):
-        lines.append("+ " + " ".join(pairs[index:index + 6]))
-    return "\n".join(lines)
+def continued(pairs):
+    """Six PWL corners a continuation line."""
+    return "\n".join("+ " + " ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6))
+
+
+def pwl(points):
+    return continued([f"{t * 1e9:.3f}n {value:.9g}" for t, value in points])
 
 
 def logic_pwl(points):
-    pairs = [f"{t * 1e9:.3f}n {{{'vdd' if value else '0'}}}" for t, value in points]
-    lines = []
-    for index in range(0, len(pairs), 6):
-        lines.append("+ " + " ".join(pairs[index:index + 6]))
-    return "\n".join(lines)
+    return continued([f"{t * 1e9:.3f}n {{{'vdd' if value else '0'}}}" for t, value in points])
 
 
 def stop_time(pattern):
