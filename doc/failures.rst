@@ -98,3 +98,13 @@ Whole channel
   source degeneration halves the pair's transconductance, so its folding sources and mirror
   count four times. The input pair adds 210 to 280 e- and the bias 90 to 140 e-. Not fixed
   yet; the row is pending.
+- **Low-noise second stage that does not recover from an overload (first ENC attempt,
+  withdrawn).** Commit 141ea3d drops the degeneration, moves the Miller capacitor to N1 with a
+  7.5 kohm zero, adds a 6 pF load on V2, RC-filtered bias gates, fold clamps, a class-AB
+  coupled output device and extra tail and folding current while RST2 is high. Its CDS noise
+  at V2 falls from 885 uV to 127 uV (tt) and 150 uV (ff_hot), and the spec checks of
+  ``signoff run`` gave enc of 231 to 297 e- and settling met at tt (0.11% FS). But after three
+  times full scale the next event reads 9% FS wrong at tt and 105% at ss_cold, and at ss_hot
+  the channel stays in a wrong state over the following range changes (89% FS). Cause not
+  found yet; the overload drives V2 to a rail, and the reset boost and the AB output do not
+  bring the stage back within RST2. The previous stage was restored.
