@@ -103,7 +103,7 @@ Whole channel
   7.5 kohm zero, adds a 6 pF load on V2, RC-filtered bias gates, fold clamps, a class-AB
   coupled output device and extra tail and folding current while RST2 is high. Its CDS noise
   at V2 falls from 885 uV to 127 uV (tt) and 150 uV (ff_hot), and the spec checks of
-  ``signoff run`` gave enc of 231 to 297 e- and settling met at tt (0.11% FS). But after three
+  ``signoff run`` gave enc of 231 to 297 e- and settling of 0.17% FS at tt (0.39% at ss_cold, 0.75% at ss_hot). But after three
   times full scale the next event reads 9% FS wrong at tt and 105% at ss_cold, and at ss_hot
   the channel stays in a wrong state over the following range changes (89% FS). Cause not
   found yet; the overload drives V2 to a rail, and the reset boost and the AB output do not
