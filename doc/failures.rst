@@ -108,3 +108,7 @@ Whole channel
   the channel stays in a wrong state over the following range changes (89% FS). Cause not
   found yet; the overload drives V2 to a rail, and the reset boost and the AB output do not
   bring the stage back within RST2. The previous stage was restored.
+- **Planted start-up fault no longer applied.** The patch was cut before a comment on the
+  start-up device changed, so its context did not match and the faults check failed on a clean
+  clone. Fix: the patch was cut again from the current bias netlist; it still holds the bias
+  at zero current at tt (startup_us 20).
