@@ -112,3 +112,7 @@ Whole channel
   start-up device changed, so its context did not match and the faults check failed on a clean
   clone. Fix: the patch was cut again from the current bias netlist; it still holds the bias
   at zero current at tt (startup_us 20).
+- **Headroom target read nonsense outside reset.** Its first version took DC operating points
+  with RST low, where IN and the stage-2 input have no DC path, so the amplifiers sat at a
+  rail and most devices read as out of saturation. Fix: the margins are read from a short
+  transient, at the end of reset and with a full-scale charge, in both ranges.

@@ -1,11 +1,8 @@
 """Recovery from an overload and from a range change, against full-scale reference events."""
 
-import numpy as np
-
 from bazca.post.common import emit, read_outputs, schedule, waveforms
 
 FULL_SCALE_OUTPUT = {"high": 15e-15 * 20e12, "low": 150e-15 * 2e12}
-
 
 def main():
     plot = waveforms("modes.raw")
@@ -23,7 +20,6 @@ def main():
     emit("range_change_high_pct", to_high)
     emit("range_change_pct", max(to_low, to_high))
     emit("low_full_scale_mv", value["low_reference"] * 1e3)
-
 
 if __name__ == "__main__":
     main()
