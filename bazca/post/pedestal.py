@@ -2,6 +2,7 @@
 
 from bazca.post.common import emit, read_outputs, schedule, waveforms
 
+
 def main():
     plot = waveforms("pedestal.raw")
     rows = schedule("pedestal")
