@@ -77,79 +77,79 @@ Vrst rst_drive 0 PWL(
 + 233602.000n {vdd} 233750.000n {vdd} 233752.000n {0} )
 Rrst rst_drive rst 200
 Vrst2 rst2_drive 0 PWL(
-+ 0.000n {vdd} 8300.000n {vdd} 8302.000n {0} 10000.000n {0} 10002.000n {vdd} 10300.000n {vdd}
-+ 10302.000n {0} 12000.000n {0} 12002.000n {vdd} 12300.000n {vdd} 12302.000n {0} 14000.000n {0}
-+ 14002.000n {vdd} 14300.000n {vdd} 14302.000n {0} 16000.000n {0} 16002.000n {vdd} 16300.000n {vdd}
-+ 16302.000n {0} 18000.000n {0} 18002.000n {vdd} 18300.000n {vdd} 18302.000n {0} 20000.000n {0}
-+ 20002.000n {vdd} 20300.000n {vdd} 20302.000n {0} 22000.000n {0} 22002.000n {vdd} 22300.000n {vdd}
-+ 22302.000n {0} 24000.000n {0} 24002.000n {vdd} 24300.000n {vdd} 24302.000n {0} 26000.000n {0}
-+ 26002.000n {vdd} 26300.000n {vdd} 26302.000n {0} 28000.000n {0} 28002.000n {vdd} 28300.000n {vdd}
-+ 28302.000n {0} 30000.000n {0} 30002.000n {vdd} 30300.000n {vdd} 30302.000n {0} 32000.000n {0}
-+ 32002.000n {vdd} 32300.000n {vdd} 32302.000n {0} 34000.000n {0} 34002.000n {vdd} 34300.000n {vdd}
-+ 34302.000n {0} 36000.000n {0} 36002.000n {vdd} 36300.000n {vdd} 36302.000n {0} 38000.000n {0}
-+ 38002.000n {vdd} 38300.000n {vdd} 38302.000n {0} 40000.000n {0} 40002.000n {vdd} 40300.000n {vdd}
-+ 40302.000n {0} 42000.000n {0} 42002.000n {vdd} 42300.000n {vdd} 42302.000n {0} 44000.000n {0}
-+ 44002.000n {vdd} 44300.000n {vdd} 44302.000n {0} 46000.000n {0} 46002.000n {vdd} 46300.000n {vdd}
-+ 46302.000n {0} 48000.000n {0} 48002.000n {vdd} 48300.000n {vdd} 48302.000n {0} 50000.000n {0}
-+ 50002.000n {vdd} 50300.000n {vdd} 50302.000n {0} 52000.000n {0} 52002.000n {vdd} 52300.000n {vdd}
-+ 52302.000n {0} 54000.000n {0} 54002.000n {vdd} 54300.000n {vdd} 54302.000n {0} 56000.000n {0}
-+ 56002.000n {vdd} 56300.000n {vdd} 56302.000n {0} 58000.000n {0} 58002.000n {vdd} 58300.000n {vdd}
-+ 58302.000n {0} 60000.000n {0} 60002.000n {vdd} 60300.000n {vdd} 60302.000n {0} 62000.000n {0}
-+ 62002.000n {vdd} 62300.000n {vdd} 62302.000n {0} 64000.000n {0} 64002.000n {vdd} 64300.000n {vdd}
-+ 64302.000n {0} 66000.000n {0} 66002.000n {vdd} 66300.000n {vdd} 66302.000n {0} 68000.000n {0}
-+ 68002.000n {vdd} 68300.000n {vdd} 68302.000n {0} 70000.000n {0} 70002.000n {vdd} 70300.000n {vdd}
-+ 70302.000n {0} 72000.000n {0} 72002.000n {vdd} 72300.000n {vdd} 72302.000n {0} 74000.000n {0}
-+ 74002.000n {vdd} 74300.000n {vdd} 74302.000n {0} 76000.000n {0} 76002.000n {vdd} 76300.000n {vdd}
-+ 76302.000n {0} 78000.000n {0} 78002.000n {vdd} 78300.000n {vdd} 78302.000n {0} 80000.000n {0}
-+ 80002.000n {vdd} 80300.000n {vdd} 80302.000n {0} 82000.000n {0} 82002.000n {vdd} 82300.000n {vdd}
-+ 82302.000n {0} 84000.000n {0} 84002.000n {vdd} 84300.000n {vdd} 84302.000n {0} 86000.000n {0}
-+ 86002.000n {vdd} 86300.000n {vdd} 86302.000n {0} 88000.000n {0} 88002.000n {vdd} 88300.000n {vdd}
-+ 88302.000n {0} 90000.000n {0} 90002.000n {vdd} 90300.000n {vdd} 90302.000n {0} 92000.000n {0}
-+ 92002.000n {vdd} 92300.000n {vdd} 92302.000n {0} 94000.000n {0} 94002.000n {vdd} 94300.000n {vdd}
-+ 94302.000n {0} 96000.000n {0} 96002.000n {vdd} 96300.000n {vdd} 96302.000n {0} 98000.000n {0}
-+ 98002.000n {vdd} 98300.000n {vdd} 98302.000n {0} 100000.000n {0} 100002.000n {vdd} 100300.000n {vdd}
-+ 100302.000n {0} 102000.000n {0} 102002.000n {vdd} 102300.000n {vdd} 102302.000n {0} 104000.000n {0}
-+ 104002.000n {vdd} 104300.000n {vdd} 104302.000n {0} 106000.000n {0} 106002.000n {vdd} 106300.000n {vdd}
-+ 106302.000n {0} 108000.000n {0} 108002.000n {vdd} 108300.000n {vdd} 108302.000n {0} 110000.000n {0}
-+ 110002.000n {vdd} 110300.000n {vdd} 110302.000n {0} 112000.000n {0} 112002.000n {vdd} 112300.000n {vdd}
-+ 112302.000n {0} 114000.000n {0} 114002.000n {vdd} 114300.000n {vdd} 114302.000n {0} 116000.000n {0}
-+ 116002.000n {vdd} 116300.000n {vdd} 116302.000n {0} 118000.000n {0} 118002.000n {vdd} 118300.000n {vdd}
-+ 118302.000n {0} 120000.000n {0} 120002.000n {vdd} 120300.000n {vdd} 120302.000n {0} 122000.000n {0}
-+ 122002.000n {vdd} 122300.000n {vdd} 122302.000n {0} 124000.000n {0} 124002.000n {vdd} 124300.000n {vdd}
-+ 124302.000n {0} 126000.000n {0} 126002.000n {vdd} 126300.000n {vdd} 126302.000n {0} 128000.000n {0}
-+ 128002.000n {vdd} 128300.000n {vdd} 128302.000n {0} 130000.000n {0} 130002.000n {vdd} 130300.000n {vdd}
-+ 130302.000n {0} 132000.000n {0} 132002.000n {vdd} 132300.000n {vdd} 132302.000n {0} 134000.000n {0}
-+ 134002.000n {vdd} 134300.000n {vdd} 134302.000n {0} 136000.000n {0} 136002.000n {vdd} 136300.000n {vdd}
-+ 136302.000n {0} 138000.000n {0} 138002.000n {vdd} 138300.000n {vdd} 138302.000n {0} 140000.000n {0}
-+ 140002.000n {vdd} 140300.000n {vdd} 140302.000n {0} 142000.000n {0} 142002.000n {vdd} 142300.000n {vdd}
-+ 142302.000n {0} 144000.000n {0} 144002.000n {vdd} 144300.000n {vdd} 144302.000n {0} 146000.000n {0}
-+ 146002.000n {vdd} 146300.000n {vdd} 146302.000n {0} 148000.000n {0} 148002.000n {vdd} 148300.000n {vdd}
-+ 148302.000n {0} 150000.000n {0} 150002.000n {vdd} 150300.000n {vdd} 150302.000n {0} 152000.000n {0}
-+ 152002.000n {vdd} 152300.000n {vdd} 152302.000n {0} 154000.000n {0} 154002.000n {vdd} 154300.000n {vdd}
-+ 154302.000n {0} 156000.000n {0} 156002.000n {vdd} 156300.000n {vdd} 156302.000n {0} 158000.000n {0}
-+ 158002.000n {vdd} 158300.000n {vdd} 158302.000n {0} 160000.000n {0} 160002.000n {vdd} 160300.000n {vdd}
-+ 160302.000n {0} 162000.000n {0} 162002.000n {vdd} 162300.000n {vdd} 162302.000n {0} 164000.000n {0}
-+ 164002.000n {vdd} 164300.000n {vdd} 164302.000n {0} 166000.000n {0} 166002.000n {vdd} 166300.000n {vdd}
-+ 166302.000n {0} 168000.000n {0} 168002.000n {vdd} 168300.000n {vdd} 168302.000n {0} 170000.000n {0}
-+ 170002.000n {vdd} 170300.000n {vdd} 170302.000n {0} 172000.000n {0} 172002.000n {vdd} 172300.000n {vdd}
-+ 172302.000n {0} 174000.000n {0} 174002.000n {vdd} 174300.000n {vdd} 174302.000n {0} 176000.000n {0}
-+ 176002.000n {vdd} 176300.000n {vdd} 176302.000n {0} 178000.000n {0} 178002.000n {vdd} 178300.000n {vdd}
-+ 178302.000n {0} 180000.000n {0} 180002.000n {vdd} 180300.000n {vdd} 180302.000n {0} 182000.000n {0}
-+ 182002.000n {vdd} 182300.000n {vdd} 182302.000n {0} 184000.000n {0} 184002.000n {vdd} 184300.000n {vdd}
-+ 184302.000n {0} 186000.000n {0} 186002.000n {vdd} 186300.000n {vdd} 186302.000n {0} 188000.000n {0}
-+ 188002.000n {vdd} 188300.000n {vdd} 188302.000n {0} 190000.000n {0} 190002.000n {vdd} 190300.000n {vdd}
-+ 190302.000n {0} 192000.000n {0} 192002.000n {vdd} 192300.000n {vdd} 192302.000n {0} 194000.000n {0}
-+ 194002.000n {vdd} 194300.000n {vdd} 194302.000n {0} 196000.000n {0} 196002.000n {vdd} 196300.000n {vdd}
-+ 196302.000n {0} 198000.000n {0} 198002.000n {vdd} 198300.000n {vdd} 198302.000n {0} 200000.000n {0}
-+ 200002.000n {vdd} 200300.000n {vdd} 200302.000n {0} 202000.000n {0} 202002.000n {vdd} 202300.000n {vdd}
-+ 202302.000n {0} 204000.000n {0} 204002.000n {vdd} 204300.000n {vdd} 204302.000n {0} 206000.000n {0}
-+ 206002.000n {vdd} 206300.000n {vdd} 206302.000n {0} 208000.000n {0} 208002.000n {vdd} 208300.000n {vdd}
-+ 208302.000n {0} 210000.000n {0} 210002.000n {vdd} 210300.000n {vdd} 210302.000n {0} 212000.000n {0}
-+ 212002.000n {vdd} 212300.000n {vdd} 212302.000n {0} 214000.000n {0} 214002.000n {vdd} 214300.000n {vdd}
-+ 214302.000n {0} 216000.000n {0} 216002.000n {vdd} 218000.000n {vdd} 218002.000n {0} 220600.000n {0}
-+ 220602.000n {vdd} 222600.000n {vdd} 222602.000n {0} 226200.000n {0} 226202.000n {vdd} 226500.000n {vdd}
-+ 226502.000n {0} 228200.000n {0} 228202.000n {vdd} 228500.000n {vdd} 228502.000n {0} 233600.000n {0}
-+ 233602.000n {vdd} 233900.000n {vdd} 233902.000n {0} )
++ 0.000n {vdd} 8300.000n {vdd} 8302.000n {0} 9962.000n {0} 9964.000n {vdd} 10300.000n {vdd}
++ 10302.000n {0} 11962.000n {0} 11964.000n {vdd} 12300.000n {vdd} 12302.000n {0} 13962.000n {0}
++ 13964.000n {vdd} 14300.000n {vdd} 14302.000n {0} 15962.000n {0} 15964.000n {vdd} 16300.000n {vdd}
++ 16302.000n {0} 17962.000n {0} 17964.000n {vdd} 18300.000n {vdd} 18302.000n {0} 19962.000n {0}
++ 19964.000n {vdd} 20300.000n {vdd} 20302.000n {0} 21962.000n {0} 21964.000n {vdd} 22300.000n {vdd}
++ 22302.000n {0} 23962.000n {0} 23964.000n {vdd} 24300.000n {vdd} 24302.000n {0} 25962.000n {0}
++ 25964.000n {vdd} 26300.000n {vdd} 26302.000n {0} 27962.000n {0} 27964.000n {vdd} 28300.000n {vdd}
++ 28302.000n {0} 29962.000n {0} 29964.000n {vdd} 30300.000n {vdd} 30302.000n {0} 31962.000n {0}
++ 31964.000n {vdd} 32300.000n {vdd} 32302.000n {0} 33962.000n {0} 33964.000n {vdd} 34300.000n {vdd}
++ 34302.000n {0} 35962.000n {0} 35964.000n {vdd} 36300.000n {vdd} 36302.000n {0} 37962.000n {0}
++ 37964.000n {vdd} 38300.000n {vdd} 38302.000n {0} 39962.000n {0} 39964.000n {vdd} 40300.000n {vdd}
++ 40302.000n {0} 41962.000n {0} 41964.000n {vdd} 42300.000n {vdd} 42302.000n {0} 43962.000n {0}
++ 43964.000n {vdd} 44300.000n {vdd} 44302.000n {0} 45962.000n {0} 45964.000n {vdd} 46300.000n {vdd}
++ 46302.000n {0} 47962.000n {0} 47964.000n {vdd} 48300.000n {vdd} 48302.000n {0} 49962.000n {0}
++ 49964.000n {vdd} 50300.000n {vdd} 50302.000n {0} 51962.000n {0} 51964.000n {vdd} 52300.000n {vdd}
++ 52302.000n {0} 53962.000n {0} 53964.000n {vdd} 54300.000n {vdd} 54302.000n {0} 55962.000n {0}
++ 55964.000n {vdd} 56300.000n {vdd} 56302.000n {0} 57962.000n {0} 57964.000n {vdd} 58300.000n {vdd}
++ 58302.000n {0} 59962.000n {0} 59964.000n {vdd} 60300.000n {vdd} 60302.000n {0} 61962.000n {0}
++ 61964.000n {vdd} 62300.000n {vdd} 62302.000n {0} 63962.000n {0} 63964.000n {vdd} 64300.000n {vdd}
++ 64302.000n {0} 65962.000n {0} 65964.000n {vdd} 66300.000n {vdd} 66302.000n {0} 67962.000n {0}
++ 67964.000n {vdd} 68300.000n {vdd} 68302.000n {0} 69962.000n {0} 69964.000n {vdd} 70300.000n {vdd}
++ 70302.000n {0} 71962.000n {0} 71964.000n {vdd} 72300.000n {vdd} 72302.000n {0} 73962.000n {0}
++ 73964.000n {vdd} 74300.000n {vdd} 74302.000n {0} 75962.000n {0} 75964.000n {vdd} 76300.000n {vdd}
++ 76302.000n {0} 77962.000n {0} 77964.000n {vdd} 78300.000n {vdd} 78302.000n {0} 79962.000n {0}
++ 79964.000n {vdd} 80300.000n {vdd} 80302.000n {0} 81962.000n {0} 81964.000n {vdd} 82300.000n {vdd}
++ 82302.000n {0} 83962.000n {0} 83964.000n {vdd} 84300.000n {vdd} 84302.000n {0} 85962.000n {0}
++ 85964.000n {vdd} 86300.000n {vdd} 86302.000n {0} 87962.000n {0} 87964.000n {vdd} 88300.000n {vdd}
++ 88302.000n {0} 89962.000n {0} 89964.000n {vdd} 90300.000n {vdd} 90302.000n {0} 91962.000n {0}
++ 91964.000n {vdd} 92300.000n {vdd} 92302.000n {0} 93962.000n {0} 93964.000n {vdd} 94300.000n {vdd}
++ 94302.000n {0} 95962.000n {0} 95964.000n {vdd} 96300.000n {vdd} 96302.000n {0} 97962.000n {0}
++ 97964.000n {vdd} 98300.000n {vdd} 98302.000n {0} 99962.000n {0} 99964.000n {vdd} 100300.000n {vdd}
++ 100302.000n {0} 101962.000n {0} 101964.000n {vdd} 102300.000n {vdd} 102302.000n {0} 103962.000n {0}
++ 103964.000n {vdd} 104300.000n {vdd} 104302.000n {0} 105962.000n {0} 105964.000n {vdd} 106300.000n {vdd}
++ 106302.000n {0} 107962.000n {0} 107964.000n {vdd} 108300.000n {vdd} 108302.000n {0} 109962.000n {0}
++ 109964.000n {vdd} 110300.000n {vdd} 110302.000n {0} 111962.000n {0} 111964.000n {vdd} 112300.000n {vdd}
++ 112302.000n {0} 113962.000n {0} 113964.000n {vdd} 114300.000n {vdd} 114302.000n {0} 115962.000n {0}
++ 115964.000n {vdd} 116300.000n {vdd} 116302.000n {0} 117962.000n {0} 117964.000n {vdd} 118300.000n {vdd}
++ 118302.000n {0} 119962.000n {0} 119964.000n {vdd} 120300.000n {vdd} 120302.000n {0} 121962.000n {0}
++ 121964.000n {vdd} 122300.000n {vdd} 122302.000n {0} 123962.000n {0} 123964.000n {vdd} 124300.000n {vdd}
++ 124302.000n {0} 125962.000n {0} 125964.000n {vdd} 126300.000n {vdd} 126302.000n {0} 127962.000n {0}
++ 127964.000n {vdd} 128300.000n {vdd} 128302.000n {0} 129962.000n {0} 129964.000n {vdd} 130300.000n {vdd}
++ 130302.000n {0} 131962.000n {0} 131964.000n {vdd} 132300.000n {vdd} 132302.000n {0} 133962.000n {0}
++ 133964.000n {vdd} 134300.000n {vdd} 134302.000n {0} 135962.000n {0} 135964.000n {vdd} 136300.000n {vdd}
++ 136302.000n {0} 137962.000n {0} 137964.000n {vdd} 138300.000n {vdd} 138302.000n {0} 139962.000n {0}
++ 139964.000n {vdd} 140300.000n {vdd} 140302.000n {0} 141962.000n {0} 141964.000n {vdd} 142300.000n {vdd}
++ 142302.000n {0} 143962.000n {0} 143964.000n {vdd} 144300.000n {vdd} 144302.000n {0} 145962.000n {0}
++ 145964.000n {vdd} 146300.000n {vdd} 146302.000n {0} 147962.000n {0} 147964.000n {vdd} 148300.000n {vdd}
++ 148302.000n {0} 149962.000n {0} 149964.000n {vdd} 150300.000n {vdd} 150302.000n {0} 151962.000n {0}
++ 151964.000n {vdd} 152300.000n {vdd} 152302.000n {0} 153962.000n {0} 153964.000n {vdd} 154300.000n {vdd}
++ 154302.000n {0} 155962.000n {0} 155964.000n {vdd} 156300.000n {vdd} 156302.000n {0} 157962.000n {0}
++ 157964.000n {vdd} 158300.000n {vdd} 158302.000n {0} 159962.000n {0} 159964.000n {vdd} 160300.000n {vdd}
++ 160302.000n {0} 161962.000n {0} 161964.000n {vdd} 162300.000n {vdd} 162302.000n {0} 163962.000n {0}
++ 163964.000n {vdd} 164300.000n {vdd} 164302.000n {0} 165962.000n {0} 165964.000n {vdd} 166300.000n {vdd}
++ 166302.000n {0} 167962.000n {0} 167964.000n {vdd} 168300.000n {vdd} 168302.000n {0} 169962.000n {0}
++ 169964.000n {vdd} 170300.000n {vdd} 170302.000n {0} 171962.000n {0} 171964.000n {vdd} 172300.000n {vdd}
++ 172302.000n {0} 173962.000n {0} 173964.000n {vdd} 174300.000n {vdd} 174302.000n {0} 175962.000n {0}
++ 175964.000n {vdd} 176300.000n {vdd} 176302.000n {0} 177962.000n {0} 177964.000n {vdd} 178300.000n {vdd}
++ 178302.000n {0} 179962.000n {0} 179964.000n {vdd} 180300.000n {vdd} 180302.000n {0} 181962.000n {0}
++ 181964.000n {vdd} 182300.000n {vdd} 182302.000n {0} 183962.000n {0} 183964.000n {vdd} 184300.000n {vdd}
++ 184302.000n {0} 185962.000n {0} 185964.000n {vdd} 186300.000n {vdd} 186302.000n {0} 187962.000n {0}
++ 187964.000n {vdd} 188300.000n {vdd} 188302.000n {0} 189962.000n {0} 189964.000n {vdd} 190300.000n {vdd}
++ 190302.000n {0} 191962.000n {0} 191964.000n {vdd} 192300.000n {vdd} 192302.000n {0} 193962.000n {0}
++ 193964.000n {vdd} 194300.000n {vdd} 194302.000n {0} 195962.000n {0} 195964.000n {vdd} 196300.000n {vdd}
++ 196302.000n {0} 197962.000n {0} 197964.000n {vdd} 198300.000n {vdd} 198302.000n {0} 199962.000n {0}
++ 199964.000n {vdd} 200300.000n {vdd} 200302.000n {0} 201962.000n {0} 201964.000n {vdd} 202300.000n {vdd}
++ 202302.000n {0} 203962.000n {0} 203964.000n {vdd} 204300.000n {vdd} 204302.000n {0} 205962.000n {0}
++ 205964.000n {vdd} 206300.000n {vdd} 206302.000n {0} 207962.000n {0} 207964.000n {vdd} 208300.000n {vdd}
++ 208302.000n {0} 209962.000n {0} 209964.000n {vdd} 210300.000n {vdd} 210302.000n {0} 211962.000n {0}
++ 211964.000n {vdd} 212300.000n {vdd} 212302.000n {0} 213962.000n {0} 213964.000n {vdd} 214300.000n {vdd}
++ 214302.000n {0} 215962.000n {0} 215964.000n {vdd} 218000.000n {vdd} 218002.000n {0} 220232.000n {0}
++ 220234.000n {vdd} 222600.000n {vdd} 222602.000n {0} 225832.000n {0} 225834.000n {vdd} 226500.000n {vdd}
++ 226502.000n {0} 228162.000n {0} 228164.000n {vdd} 228500.000n {vdd} 228502.000n {0} 233212.000n {0}
++ 233214.000n {vdd} 233900.000n {vdd} 233902.000n {0} )
 Rrst2 rst2_drive rst2 200
 Vshr shr_drive 0 PWL(
 + 0.000n {0} 8320.000n {0} 8322.000n {vdd} 8730.000n {vdd} 8732.000n {0} 10320.000n {0}

@@ -27,6 +27,7 @@ NORMAL = {
     "shs": (800e-9, 1950e-9),
 }
 READ_DELAY = 250e-9                # both outputs read this long after the SHS falling edge
+RST2_AFTER_SHS = 10e-9             # RST2 rises this long after the SHS falling edge of the period before
 
 
 @dataclass
@@ -73,7 +74,11 @@ def pulse_points(start, end, level):
 
 
 def logic_points(pattern, name):
-    """PWL corners of one logic phase; RST and RST2 are held high while the bias settles."""
+    """PWL corners of one logic phase; RST and RST2 are held high while the bias settles.
+
+    V2 is idle once SHS has fallen, so RST2 rises early in the read window of the period
+    before, which gives the second stage its reset slew before RST opens.
+    """
     held = name in ("rst", "rst2")
     points = [(0.0, 1.0 if held else 0.0)]
     time = SETTLE
@@ -85,10 +90,13 @@ def logic_points(pattern, name):
         else:
             points += [(time + start, 0.0), (time + start + EDGE, 1.0),
                        (time + end, 1.0), (time + end + EDGE, 0.0)]
-        time += event.length
         if held and event is not pattern.events[-1]:
-            points.append((time, 0.0))
-            points.append((time + EDGE, 1.0))
+            rise = time + event.length
+            if name == "rst2":
+                rise = time + event.phases["shs"][1] + EDGE + RST2_AFTER_SHS
+            points.append((rise, 0.0))
+            points.append((rise + EDGE, 1.0))
+        time += event.length
     return points
 
 

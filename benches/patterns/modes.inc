@@ -11,11 +11,11 @@ Vrst rst_drive 0 PWL(
 + 22152.000n {0} )
 Rrst rst_drive rst 200
 Vrst2 rst2_drive 0 PWL(
-+ 0.000n {vdd} 8300.000n {vdd} 8302.000n {0} 10000.000n {0} 10002.000n {vdd} 10300.000n {vdd}
-+ 10302.000n {0} 12000.000n {0} 12002.000n {vdd} 12300.000n {vdd} 12302.000n {0} 14000.000n {0}
-+ 14002.000n {vdd} 14300.000n {vdd} 14302.000n {0} 16000.000n {0} 16002.000n {vdd} 16300.000n {vdd}
-+ 16302.000n {0} 18000.000n {0} 18002.000n {vdd} 18300.000n {vdd} 18302.000n {0} 20000.000n {0}
-+ 20002.000n {vdd} 20300.000n {vdd} 20302.000n {0} 22000.000n {0} 22002.000n {vdd} 22300.000n {vdd}
++ 0.000n {vdd} 8300.000n {vdd} 8302.000n {0} 9962.000n {0} 9964.000n {vdd} 10300.000n {vdd}
++ 10302.000n {0} 11962.000n {0} 11964.000n {vdd} 12300.000n {vdd} 12302.000n {0} 13962.000n {0}
++ 13964.000n {vdd} 14300.000n {vdd} 14302.000n {0} 15962.000n {0} 15964.000n {vdd} 16300.000n {vdd}
++ 16302.000n {0} 17962.000n {0} 17964.000n {vdd} 18300.000n {vdd} 18302.000n {0} 19962.000n {0}
++ 19964.000n {vdd} 20300.000n {vdd} 20302.000n {0} 21962.000n {0} 21964.000n {vdd} 22300.000n {vdd}
 + 22302.000n {0} )
 Rrst2 rst2_drive rst2 200
 Vshr shr_drive 0 PWL(

@@ -6,7 +6,7 @@ Vrst rst_drive 0 PWL(
 + 10152.000n {0} )
 Rrst rst_drive rst 200
 Vrst2 rst2_drive 0 PWL(
-+ 0.000n {vdd} 8300.000n {vdd} 8302.000n {0} 10000.000n {0} 10002.000n {vdd} 10300.000n {vdd}
++ 0.000n {vdd} 8300.000n {vdd} 8302.000n {0} 9962.000n {0} 9964.000n {vdd} 10300.000n {vdd}
 + 10302.000n {0} )
 Rrst2 rst2_drive rst2 200
 Vshr shr_drive 0 PWL(

@@ -14,15 +14,15 @@ Vrst rst_drive 0 PWL(
 + 34152.000n {0} )
 Rrst rst_drive rst 200
 Vrst2 rst2_drive 0 PWL(
-+ 0.000n {vdd} 8300.000n {vdd} 8302.000n {0} 10000.000n {0} 10002.000n {vdd} 10300.000n {vdd}
-+ 10302.000n {0} 12000.000n {0} 12002.000n {vdd} 12300.000n {vdd} 12302.000n {0} 14000.000n {0}
-+ 14002.000n {vdd} 14300.000n {vdd} 14302.000n {0} 16000.000n {0} 16002.000n {vdd} 16300.000n {vdd}
-+ 16302.000n {0} 18000.000n {0} 18002.000n {vdd} 18300.000n {vdd} 18302.000n {0} 20000.000n {0}
-+ 20002.000n {vdd} 20300.000n {vdd} 20302.000n {0} 22000.000n {0} 22002.000n {vdd} 22300.000n {vdd}
-+ 22302.000n {0} 24000.000n {0} 24002.000n {vdd} 24300.000n {vdd} 24302.000n {0} 26000.000n {0}
-+ 26002.000n {vdd} 26300.000n {vdd} 26302.000n {0} 28000.000n {0} 28002.000n {vdd} 28300.000n {vdd}
-+ 28302.000n {0} 30000.000n {0} 30002.000n {vdd} 30300.000n {vdd} 30302.000n {0} 32000.000n {0}
-+ 32002.000n {vdd} 32300.000n {vdd} 32302.000n {0} 34000.000n {0} 34002.000n {vdd} 34300.000n {vdd}
++ 0.000n {vdd} 8300.000n {vdd} 8302.000n {0} 9962.000n {0} 9964.000n {vdd} 10300.000n {vdd}
++ 10302.000n {0} 11962.000n {0} 11964.000n {vdd} 12300.000n {vdd} 12302.000n {0} 13962.000n {0}
++ 13964.000n {vdd} 14300.000n {vdd} 14302.000n {0} 15962.000n {0} 15964.000n {vdd} 16300.000n {vdd}
++ 16302.000n {0} 17962.000n {0} 17964.000n {vdd} 18300.000n {vdd} 18302.000n {0} 19962.000n {0}
++ 19964.000n {vdd} 20300.000n {vdd} 20302.000n {0} 21962.000n {0} 21964.000n {vdd} 22300.000n {vdd}
++ 22302.000n {0} 23962.000n {0} 23964.000n {vdd} 24300.000n {vdd} 24302.000n {0} 25962.000n {0}
++ 25964.000n {vdd} 26300.000n {vdd} 26302.000n {0} 27962.000n {0} 27964.000n {vdd} 28300.000n {vdd}
++ 28302.000n {0} 29962.000n {0} 29964.000n {vdd} 30300.000n {vdd} 30302.000n {0} 31962.000n {0}
++ 31964.000n {vdd} 32300.000n {vdd} 32302.000n {0} 33962.000n {0} 33964.000n {vdd} 34300.000n {vdd}
 + 34302.000n {0} )
 Rrst2 rst2_drive rst2 200
 Vshr shr_drive 0 PWL(
