@@ -24,9 +24,9 @@ Vshs shs_drive 0 {vdd}
 Rshs shs_drive shs 200
 
 * FRONT END
-Xbias vdd 0 ib_csa ib_st2 ib_sh vref1 vref2 bias
-Xcsa vdd 0 in vcsa vref1 rst range ib_csa charge_amplifier
-Xst2 vdd 0 vcsa v2 vref2 rst2 ib_st2 second_stage
+Xbias vdd 0 ib_csa ib_st2 ib_sh vref1 vref2 por bias
+Xcsa vdd 0 in vcsa vref1 rst range ib_csa por charge_amplifier
+Xst2 vdd 0 vcsa v2 vref2 rst2 ib_st2 por second_stage
 Xsh vdd 0 v2 shr shs outr outs ib_sh sample_hold
 Coutr outr 0 1p
 Couts outs 0 1p

@@ -13,9 +13,9 @@ Vrange range_drive 0 {vdd}
 Rrange range_drive range 200
 
 * FRONT END
-Xbias vdd 0 ib_csa ib_st2 ib_sh vref1 vref2 bias
-Xcsa vdd 0 in vcsa vref1 rst range ib_csa charge_amplifier
-Xst2 vdd 0 vcsa v2 vref2 rst2 ib_st2 second_stage
+Xbias vdd 0 ib_csa ib_st2 ib_sh vref1 vref2 por bias
+Xcsa vdd 0 in vcsa vref1 rst range ib_csa por charge_amplifier
+Xst2 vdd 0 vcsa v2 vref2 rst2 ib_st2 por second_stage
 Xshload ib_sh ib_sh vdd vdd sg13_lv_pmos w=10u l=1u
 Cdet in 0 2p
 Cwvcsa vcsa 0 5f

@@ -11,9 +11,9 @@ Vslow vdd_slow 0 PWL(0 0 1m {vdd})
 Vheld vdd_held 0 {vdd}
 
 * BIAS COPIES
-Xfast vdd_fast 0 ib_csa_fast ib_st2_fast ib_sh_fast vref1_fast vref2_fast bias
-Xslow vdd_slow 0 ib_csa_slow ib_st2_slow ib_sh_slow vref1_slow vref2_slow bias
-Xheld vdd_held 0 ib_csa_held ib_st2_held ib_sh_held vref1_held vref2_held bias
+Xfast vdd_fast 0 ib_csa_fast ib_st2_fast ib_sh_fast vref1_fast vref2_fast por_fast bias
+Xslow vdd_slow 0 ib_csa_slow ib_st2_slow ib_sh_slow vref1_slow vref2_slow por_slow bias
+Xheld vdd_held 0 ib_csa_held ib_st2_held ib_sh_held vref1_held vref2_held por_held bias
 
 * LOADS
 * Each IB pin sees the diode-connected PMOS of its block, the gates mirrored
@@ -42,6 +42,7 @@ Xload_held vdd_held sense_held ib_csa_held ib_st2_held ib_sh_held vref1_held vre
 
 .save i(vsense_fast) i(vsense_slow) i(vsense_held) v(vref1_fast) v(vref2_fast)
 + v(vref1_slow) v(vref2_slow) v(vref1_held) v(vref2_held)
++ v(vdd_fast) v(vdd_slow) v(vdd_held) v(por_fast) v(por_slow) v(por_held)
 .tran 0.1u 1.02m 0 0.2u uic
 
 .control
@@ -82,6 +83,11 @@ foreach copy fast slow held
   end
 
   let settle_us = settle * 1e6
+
+  * POR falls once, after the bias has started
+  let por_high = (v(por_$copy) gt 0.5 * v(vdd_$copy)) * inside
+  let por_us = (vecmax(time * por_high) - valid) * 1e6
+  echo "por_us_$copy = $&por_us"
   let current_ua = current_end * 1e6
   echo "startup_us_$copy = $&settle_us"
   echo "ib_csa_ua_$copy = $&current_ua"

@@ -1,5 +1,5 @@
 * bias
-.subckt bias VDD VSS IB_CSA IB_ST2 IB_SH VREF1 VREF2
+.subckt bias VDD VSS IB_CSA IB_ST2 IB_SH VREF1 VREF2 POR
 
 * BETA MULTIPLIER
 * The unit current is 5 uA at tt. XMK holds the drain of XMN2 about NS above NG,
@@ -56,6 +56,19 @@ XRB2 VREF2 VSS VSS rppd w=0.5u l=539u                 ; 277 kohm
 XMD2 D2 D2 VSS VSS sg13_lv_nmos w=4u l=2u             ; gm/ID 21 at 1.3 uA
 XC2 VREF2 VSS cap_cmim w=50u l=50u                    ; 3.8 pF against the hold kick
 
+* POWER-ON DELAY
+* A small copy of the unit current charges XCPOR once the loop has started, and
+* POR stays high until the ramp crosses the first inverter, about 5 us later.
+* The blocks hold the fast-charge switches of their bias filters closed with it.
+XMPOR DPOR PG VDD VDD sg13_lv_pmos w=0.5u l=4u        ; about 60 nA
+XCPOR DPOR VSS cap_cmim w=21.5u l=21.5u               ; 0.7 pF, POR falls 2.3 to 7.6 us after VDD
+XIA1P PORA DPOR VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XIA1N PORA DPOR VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+XIA2P PORB PORA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XIA2N PORB PORA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XIA3P POR PORB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIA3N POR PORB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
 * WIRE LOADS
 CWPG PG VSS 30f                                       ; wire load
 CWNG NG VSS 40f                                       ; wire load
@@ -69,4 +82,5 @@ CWD2 D2 VSS 5f                                        ; wire load
 CWO1 O1 VSS 5f                                        ; wire load
 CWO2 O2 VSS 5f                                        ; wire load
 CWO3 O3 VSS 5f                                        ; wire load
+CWPOR DPOR VSS 3f                                     ; wire load
 .ends

@@ -1,8 +1,8 @@
 * BAZCA channel top level
 .subckt channel VDD VSS IN RANGE RST RST2 SHR SHS OUTR OUTS
-Xbias VDD VSS ib_csa ib_st2 ib_sh vref1 vref2 bias
-Xcsa VDD VSS IN vcsa vref1 RST RANGE ib_csa charge_amplifier
-Xstage2 VDD VSS vcsa v2 vref2 RST2 ib_st2 second_stage
+Xbias VDD VSS ib_csa ib_st2 ib_sh vref1 vref2 por bias
+Xcsa VDD VSS IN vcsa vref1 RST RANGE ib_csa por charge_amplifier
+Xstage2 VDD VSS vcsa v2 vref2 RST2 ib_st2 por second_stage
 Xhold VDD VSS v2 SHR SHS OUTR OUTS ib_sh sample_hold
 
 * WIRE LOADS BETWEEN BLOCKS

@@ -1,5 +1,5 @@
 * charge_amplifier
-.subckt charge_amplifier VDD VSS IN VOUT VREF1 RST RANGE IBIAS
+.subckt charge_amplifier VDD VSS IN VOUT VREF1 RST RANGE IBIAS POR
 
 * BIAS
 * PMOS mirror unit: 5 um by 1 um at 2.5 uA, gm/ID 14 (gmid_pmos.csv, L=1).

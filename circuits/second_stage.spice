@@ -1,5 +1,5 @@
 * second_stage
-.subckt second_stage VDD VSS VIN V2 VREF2 RST2 IBIAS
+.subckt second_stage VDD VSS VIN V2 VREF2 RST2 IBIAS POR
 
 * BIAS
 * Each cascode gate sits one resistor drop from a diode of the same density as
