@@ -107,6 +107,42 @@ def cds_noise_v2(freq, density, ts, points_per_period=32, dense_periods=400):
     return float(total)
 
 
+def band_power(freq, density):
+    """Integral of density squared over the grid, each step taken as a power law."""
+    freq = np.asarray(freq, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if freq.size < 2 or np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ValueError("noise needs a rising grid of positive frequencies")
+    if not np.all(np.isfinite(power)):
+        raise ValueError("noise density is not finite")
+    low, high = power[:-1], power[1:]
+    ratio = freq[1:] / freq[:-1]
+    total = 0.0
+    for f0, r, p0, p1 in zip(freq[:-1], ratio, low, high):
+        if p0 <= 0 or p1 <= 0:
+            total += 0.5 * (p0 + p1) * f0 * (r - 1)
+            continue
+        slope = np.log(p1 / p0) / np.log(r)
+        if abs(slope + 1) < 1e-9:
+            total += p0 * f0 * np.log(r)
+        else:
+            total += p0 * f0 / (slope + 1) * (r ** (slope + 1) - 1)
+    return float(total)
+
+
+def sampled_noise_v2(freq, density, ts, own_copy):
+    """Noise power of one source in OUTR - OUTS.
+
+    A source ahead of the hold capacitor is seen by both samples, ts apart, and gets the CDS
+    weight. A source of the signal half's own (its switch, dummy, follower and follower source)
+    is counted once for itself and once more for the matching, independent reset half, with a
+    flat weight of 2.
+    """
+    if own_copy:
+        return 2.0 * band_power(freq, density)
+    return cds_noise_v2(freq, density, ts)
+
+
 def enc_cds(freq, density, gain_v_per_electron, ts):
     """Equivalent noise charge in electrons rms after CDS."""
     if gain_v_per_electron == 0:

@@ -1,8 +1,9 @@
-Charge amplifier noise at V2 in the high range, for the ENC after CDS
+Channel noise at OUTS while SHS tracks, high range, for the ENC after CDS
 .include circuits/bias.spice
 .include circuits/charge_amplifier.spice
 .include circuits/second_stage.spice
 .include circuits/sample_hold.spice
+.include circuits/channel.spice
 
 * SUPPLY AND PHASES
 * The transient starts in reset, where every node is defined, and takes the
@@ -23,15 +24,10 @@ Rshr shr_drive shr 200
 Vshs shs_drive 0 {vdd}
 Rshs shs_drive shs 200
 
-* FRONT END
-Xbias vdd 0 ib_csa ib_st2 ib_sh vref1 vref2 bias
-Xcsa vdd 0 in vcsa vref1 rst range ib_csa charge_amplifier
-Xst2 vdd 0 vcsa v2 vref2 rst2 ib_st2 second_stage
-Xsh vdd 0 v2 shr shs outr outs ib_sh sample_hold
+* CHANNEL
+Xchannel vdd 0 in range rst rst2 shr shs outr outs channel
 Coutr outr 0 1p
 Couts outs 0 1p
-Cwvcsa vcsa 0 5f
-Cwv2 v2 0 5f
 
 * DETECTOR
 * Iq carries no DC current. It is the AC input for the gain and the noise.
@@ -47,22 +43,22 @@ Iq 0 in dc 0 ac 1
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 Vhold hold 0 0
 Shin in hold_in hold 0 hold_switch
-Lhin hold_in vcsa 1e12
-Shlow xcsa.lowcap hold_low hold 0 hold_switch
+Lhin hold_in xchannel.vcsa 1e12
+Shlow xchannel.xcsa.lowcap hold_low hold 0 hold_switch
 Lhlow hold_low in 1e12
-Shcx xcsa.compx hold_cx hold 0 hold_switch
-Lhcx hold_cx vcsa 1e12
-Shref xcsa.refg hold_ref hold 0 hold_switch
-Lhref hold_ref vref1 1e12
-Shx xst2.x hold_x hold 0 hold_switch
-Lhx hold_x v2 1e12
-Shvr xst2.vr hold_vr hold 0 hold_switch
-Lhvr hold_vr vref2 1e12
+Shcx xchannel.xcsa.compx hold_cx hold 0 hold_switch
+Lhcx hold_cx xchannel.vcsa 1e12
+Shref xchannel.xcsa.refg hold_ref hold 0 hold_switch
+Lhref hold_ref xchannel.vref1 1e12
+Shx xchannel.xstage2.x hold_x hold 0 hold_switch
+Lhx hold_x xchannel.v2 1e12
+Shvr xchannel.xstage2.vr hold_vr hold 0 hold_switch
+Lhvr hold_vr xchannel.vref2 1e12
 
 * The 0.1 pA detector leakage enters as the shot noise of a resistor of
 * 2kT/(qI) across the IN hold path, which carries no DC current. Its value is
 * set for the run temperature in the control section.
-Rleak in vcsa 1e12
+Rleak in xchannel.vcsa 1e12
 
 * NOISE CHECKS
 * Isolated copies of the leakage resistor and of an rppd resistor show that
@@ -90,8 +86,8 @@ alter rleakcheck = rshot
 * RESET LEVELS
 tran 0.5n 2.7u 0 2n
 let window = (time ge 2.65u)*(time le 2.7u)
-let level_vcsa = mean(v(vcsa)*window)/mean(window)
-let level_v2 = mean(v(v2)*window)/mean(window)
+let level_vcsa = mean(v(xchannel.vcsa)*window)/mean(window)
+let level_v2 = mean(v(xchannel.v2)*window)/mean(window)
 settype notype level_vcsa level_v2
 set tranplot = $curplot
 setplot $results
@@ -108,59 +104,45 @@ setplot $results
 alter vrstlow dc = -supply
 alter vrst2low dc = -supply
 
-* OPERATING POINT AND PATH RESISTANCES
+* OPERATING POINT AND SWITCH CONDUCTANCES
+* enc_probes.inc is written from the device table in bazca/devices.py and
+* fills the list $probes.
 op
-let op_vcsa = v(vcsa)
-let op_v2 = v(v2)
+let op_vcsa = v(xchannel.vcsa)
+let op_v2 = v(xchannel.v2)
 set opplot = $curplot
 setplot $results
+.include benches/patterns/enc_probes.inc
 let op_vcsa = {$opplot}.op_vcsa
 let op_v2 = {$opplot}.op_v2
 settype notype op_vcsa op_v2
 let vcsa_error_mv = (op_vcsa - level_vcsa)*1e3
 let v2_error_mv = (op_v2 - level_v2)*1e3
-let g_srst = @n.xcsa.xsrst.nsg13_lv_nmos[gds]
-let g_srange = @n.xcsa.xsrange.nsg13_lv_nmos[gds]
-let g_srr = @n.xcsa.xsrr.nsg13_lv_nmos[gds]
-let g_sref = @n.xcsa.xsref.nsg13_lv_nmos[gds]
-let g_scr = @n.xcsa.xscr.nsg13_lv_nmos[gds]
-let g_scs = @n.xcsa.xscs.nsg13_lv_nmos[gds]
-let g_st2 = @n.xst2.xsr.nsg13_lv_nmos[gds] + @n.xst2.xsrp.nsg13_lv_pmos[gds]
-let g_vr = @n.xst2.xsv.nsg13_lv_nmos[gds] + @n.xst2.xsvp.nsg13_lv_pmos[gds]
-let path_in_gohm = 1e-9/(g_srst + g_srange + g_srr)
-let path_ref_gohm = 1e-9/g_sref
-let path_low_gohm = 1e-9/(g_srange + g_srr)
-let path_cx_gohm = 1e-9/(g_scr + g_scs)
-let path_x_gohm = 1e-9/g_st2
-let path_vr_gohm = 1e-9/g_vr
-let gate_in_pa = @n.xcsa.xmp1.nsg13_lv_pmos[ige]*1e12
-let gate_ref_pa = @n.xcsa.xmp2.nsg13_lv_pmos[ige]*1e12
 echo "vcsa_op_error_mv = $&vcsa_error_mv"
 echo "v2_op_error_mv = $&v2_error_mv"
-echo "path_in_gohm = $&path_in_gohm"
-echo "path_ref_gohm = $&path_ref_gohm"
-echo "path_lowcap_gohm = $&path_low_gohm"
-echo "path_compx_gohm = $&path_cx_gohm"
-echo "path_x_gohm = $&path_x_gohm"
-echo "path_vr_gohm = $&path_vr_gohm"
-echo "gate_in_pa = $&gate_in_pa"
-echo "gate_ref_pa = $&gate_ref_pa"
-write enc_levels.raw level_vcsa level_v2 op_vcsa op_v2 path_in_gohm path_ref_gohm path_low_gohm path_cx_gohm path_x_gohm path_vr_gohm
+write enc_levels.raw level_vcsa level_v2 op_vcsa op_v2 $probes
 
 * NOISE AND GAIN, 2 PF
-noise v(v2) iq dec 20 10 1e9 1
+* The output pin first, then V2 and the signal hold node for comparison.
+noise v(outs) iq dec 20 10 1e9 1
 setplot previous
-write enc_noise.raw onoise_spectrum onoise_n.xcsa.xsrst.nsg13_lv_nmos onoise_n.xcsa.xsrange.nsg13_lv_nmos onoise_n.xcsa.xsrr.nsg13_lv_nmos onoise_n.xcsa.xsref.nsg13_lv_nmos onoise_n.xcsa.xscr.nsg13_lv_nmos onoise_n.xcsa.xscs.nsg13_lv_nmos onoise_n.xst2.xsr.nsg13_lv_nmos onoise_n.xst2.xsrp.nsg13_lv_pmos onoise_n.xst2.xsv.nsg13_lv_nmos onoise_n.xst2.xsvp.nsg13_lv_pmos onoise_rleak onoise_n.xcsa.xmp1.nsg13_lv_pmos onoise_n.xcsa.xmp2.nsg13_lv_pmos onoise_n.xcsa.xmn1.nsg13_lv_nmos onoise_n.xcsa.xmn2.nsg13_lv_nmos
+write enc_noise.raw
+noise v(xchannel.v2) iq dec 20 10 1e9 1
+setplot previous
+write enc_noise_v2.raw
+noise v(xchannel.xhold.hs) iq dec 20 10 1e9 1
+setplot previous
+write enc_noise_hs.raw
 ac dec 10 1e3 1e6
-write enc_gain.raw v(v2)
+write enc_gain.raw v(outs) v(xchannel.v2) v(xchannel.xhold.hs)
 
 * NOISE AND GAIN, 5 PF
 alter cdet = 5p
-noise v(v2) iq dec 20 10 1e9 1
+noise v(outs) iq dec 20 10 1e9 1
 setplot previous
-write enc_noise_5pf.raw onoise_spectrum
+write enc_noise_5pf.raw
 ac dec 10 1e3 1e6
-write enc_gain_5pf.raw v(v2)
+write enc_gain_5pf.raw v(outs)
 alter cdet = 2p
 
 * DENSITY CHECKS

@@ -1,91 +1,162 @@
-"""ENC after CDS at 2 pF and 5 pF, and the noise shares of the held-node paths."""
+"""ENC after CDS at the output pin, at V2 and at the hold node, and the share of each noise group."""
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from bazca.measure import ELECTRON, cds_noise_v2, enc_cds
+from bazca import devices
+from bazca.constants import ROOT, TS
+from bazca.measure import ELECTRON, band_power, sampled_noise_v2
 from bazca.post.common import emit, run_folder
 from bazca.rawfile import read_raw
 
-TS = 1.22e-6                     # reset sample to signal sample
 GAIN_FREQUENCY = 1e4             # the charge gain is flat here, far from every pole
 SHARE_LIMIT_PCT = 1.0
 LEVEL_LIMIT_V = 0.05
 DENSITY_TOLERANCE = 0.05         # of the leakage and rppd noise checks
-
-# Off switches that form the DC path of each held node
-PATHS = {
-    "in": ("xcsa.xsrst", "xcsa.xsrange", "xcsa.xsrr"),
-    "ref": ("xcsa.xsref",),
-    "compx": ("xcsa.xscr", "xcsa.xscs"),
-    "x": ("xst2.xsr", "xst2.xsrp"),
-    "vr": ("xst2.xsv", "xst2.xsvp"),
-}
-OTHERS = {
-    "leak": ("rleak",),
-    "input_pair": ("xcsa.xmp1", "xcsa.xmp2"),
-    "sinks": ("xcsa.xmn1", "xcsa.xmn2"),
-}
+SUM_TOLERANCE = 0.01             # device sum against the total spectrum
 
 
-def noise_plot(name):
-    plot = read_raw(run_folder() / name)[0]
-    return plot.scale.real, plot["onoise_spectrum"].real
+def device_key(vector):
+    """Instance path of the device of a noise vector, without its element letter.
+
+    onoise_n.xchannel.xcsa.xmp1.nsg13_lv_pmos gives xchannel.xcsa.xmp1.nsg13_lv_pmos, onoise_rleak gives rleak.
+    """
+    name = vector[len("onoise_"):]
+    return name.split(".", 1)[1] if "." in name else name
 
 
-def gain_v_per_electron(name):
-    """Output volts per electron collected at IN, from the transfer of an AC current."""
+def device_vectors(plot):
+    """Total noise vector of each device; a device's components carry its name and a suffix."""
+    names = [name for name in plot.names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in names if not any(name.startswith(other + "_") for other in names if other != name)]
+    if not totals:
+        raise KeyError(f"no device noise vectors in {plot.name}")
+    return totals
+
+
+def matches(key, member):
+    """Whether a device key falls under a table entry (channel paths have a dot, bench names none)."""
+    if member == "*":
+        return not key.startswith("xchannel.")
+    if "." not in member:
+        return key == member or key.startswith(member + ".")
+    path = "xchannel." + member
+    if member.endswith(".*"):
+        return key.startswith(path[:-1])
+    return key == path or key.startswith(path + ".")
+
+
+def assign_groups(keys):
+    """Group of every device key; every named member must match a device."""
+    named = {group: [m for m in members if "*" not in m] for group, members in devices.NOISE_GROUPS.items()}
+    wild = {group: [m for m in members if "*" in m] for group, members in devices.NOISE_GROUPS.items()}
+    for group, members in named.items():
+        for member in members:
+            if not any(matches(key, member) for key in keys):
+                raise KeyError(f"noise group {group}: no noise vector for {member}")
+    groups = {}
+    for key in keys:
+        group = next((g for g, members in named.items() if any(matches(key, m) for m in members)), None)
+        if group is None:
+            # the longest wildcard that fits, so xcsa.* wins over *
+            fits = [(len(m), g) for g, members in wild.items() for m in members if matches(key, m)]
+            if not fits:
+                raise KeyError(f"noise vector of {key} belongs to no group")
+            group = max(fits)[1]
+        groups[key] = group
+    return groups
+
+
+def is_signal_half(key):
+    return any(matches(key, member) for member in devices.SIGNAL_HALF)
+
+
+def weighted_powers(plot):
+    """CDS-weighted noise power of every device at the node of the plot: {key: volts squared}."""
+    freq = plot.scale.real
+    powers = {}
+    unweighted = 0.0
+    for vector in device_vectors(plot):
+        key = device_key(vector)
+        density = plot.vectors[vector].real
+        powers[key] = sampled_noise_v2(freq, density, TS, is_signal_half(key))
+        unweighted += band_power(freq, density)
+    total = band_power(freq, plot["onoise_spectrum"].real)
+    if abs(unweighted / total - 1) > SUM_TOLERANCE:
+        raise ValueError(f"device noise sums to {unweighted / total:.4f} of the total in {plot.name}")
+    return powers
+
+
+def gain_v_per_electron(name, node):
+    """Volts per electron collected at IN, from the transfer of an AC current."""
     plot = read_raw(run_folder() / name)[0]
     freq = plot.scale.real
-    transimpedance = np.abs(plot["v(v2)"])
-    volts_per_coulomb = np.interp(GAIN_FREQUENCY, freq, transimpedance * 2 * np.pi * freq)
-    return volts_per_coulomb * ELECTRON
+    transimpedance = np.abs(plot[f"v({node})"])
+    return np.interp(GAIN_FREQUENCY, freq, transimpedance * 2 * np.pi * freq) * ELECTRON
 
 
-def group_density(plot, devices):
-    """Density of the summed noise power of the named devices."""
-    power = np.zeros(len(plot.scale))
-    for device in devices:
-        names = [name for name in plot.names if name == f"onoise_{device}" or name.startswith(f"onoise_n.{device}.")]
-        if not names:
-            raise KeyError(f"no noise vector for {device} in {plot.name}")
-        for name in names:
-            power += plot.vectors[name].real ** 2
-    return np.sqrt(power)
+def enc_e(name, gain):
+    powers = weighted_powers(read_raw(run_folder() / name)[0])
+    return np.sqrt(sum(powers.values())) / gain, powers
 
 
-def main():
-    failures = []
-
+def operating_point(failures):
     levels = read_raw(run_folder() / "enc_levels.raw")[0]
     for node in ("vcsa", "v2"):
         error = float(levels[f"op_{node}"].real[0] - levels[f"level_{node}"].real[0])
         if abs(error) > LEVEL_LIMIT_V:
             failures.append(f"{node} sits {error * 1e3:.1f} mV from its reset level in the noise operating point")
 
+    for path, members in devices.HELD_PATHS.items():
+        conductance = sum(float(levels[devices.probe_vector("gds", member)].real[0]) for member in members)
+        emit(f"path_{path}_gohm", 1e-9 / conductance)
+    for gate, member in devices.GATES.items():
+        emit(f"gate_{gate}_pa", float(levels[devices.probe_vector("ige", member)].real[0]) * 1e12)
+
+
+def density_checks(failures):
     checks = read_raw(run_folder() / "enc_checks.raw")[0]
     for name in ("leak_noise_ratio", "rppd_noise_ratio"):
         ratio = float(checks[name].real[0])
         if abs(ratio - 1.0) > DENSITY_TOLERANCE:
             failures.append(f"{name} is {ratio:.3f}, so a noise source does not make its density")
 
-    plot = read_raw(run_folder() / "enc_noise.raw")[0]
-    freq = plot.scale.real
-    total = cds_noise_v2(freq, plot["onoise_spectrum"].real, TS)
-    for group, devices in {**PATHS, **OTHERS}.items():
-        share = cds_noise_v2(freq, group_density(plot, devices), TS) / total * 100.0
-        emit(f"share_{group}_pct", share)
-        if group in PATHS and share > SHARE_LIMIT_PCT:
-            failures.append(f"the {group} path carries {share:.2f}% of the output noise")
+
+def main():
+    devices.check(Path(ROOT))
+    failures = []
+    operating_point(failures)
+    density_checks(failures)
+
+    # OUTPUT PIN
+    gain = gain_v_per_electron("enc_gain.raw", "outs")
+    enc, powers = enc_e("enc_noise.raw", gain)
+    total = sum(powers.values())
+
+    # HELD-NODE PATHS
+    for path, members in devices.HELD_PATHS.items():
+        share = sum(power for key, power in powers.items() if any(matches(key, m) for m in members)) / total * 100
+        emit(f"share_{path}_pct", share)
+        if share > SHARE_LIMIT_PCT:
+            failures.append(f"the {path} path carries {share:.2f}% of the output noise")
+
+    # GROUPS
+    groups = assign_groups(list(powers))
+    for group in devices.NOISE_GROUPS:
+        power = sum(powers[key] for key, owner in groups.items() if owner == group)
+        emit(f"share_{group}_pct", power / total * 100)
+        emit(f"enc_{group}_e", np.sqrt(power) / gain)
 
     if failures:
         sys.exit("; ".join(failures))
 
-    gain = gain_v_per_electron("enc_gain.raw")
     emit("gain_uv_per_e", gain * 1e6)
-    emit("enc_e", enc_cds(*noise_plot("enc_noise.raw"), gain, TS))
-    emit("enc_5pf_e", enc_cds(*noise_plot("enc_noise_5pf.raw"), gain_v_per_electron("enc_gain_5pf.raw"), TS))
+    emit("enc_e", enc)
+    emit("enc_v2_e", enc_e("enc_noise_v2.raw", gain_v_per_electron("enc_gain.raw", "xchannel.v2"))[0])
+    emit("enc_hs_e", enc_e("enc_noise_hs.raw", gain_v_per_electron("enc_gain.raw", "xchannel.xhold.hs"))[0])
+    emit("enc_5pf_e", enc_e("enc_noise_5pf.raw", gain_v_per_electron("enc_gain_5pf.raw", "outs"))[0])
 
 
 if __name__ == "__main__":
