@@ -29,6 +29,19 @@ def inl_pct(charge, output, full_scale_charge):
     return float(np.max(np.abs(residual)) / abs(slope * full_scale_charge) * 100.0)
 
 
+def fitted_full_scale(charge, output, full_scale_charge):
+    """Output span of a full-scale event: the fitted gain times the full-scale charge."""
+    slope, _ = fit_gain(charge, output)
+    return slope * full_scale_charge
+
+
+def deviation_pct(value, reference, full_output):
+    """Distance of an output from its reference, in percent of the full-scale output."""
+    if full_output == 0 or not np.isfinite(full_output):
+        raise ValueError("no full-scale output to divide by")
+    return float(abs(value - reference) / abs(full_output) * 100.0)
+
+
 def sample_at(time, value, instants):
     """Waveform value at each instant, by linear interpolation; instants must lie inside the record."""
     time = np.asarray(time, dtype=float)
@@ -58,6 +71,38 @@ def settled_value(settle_times, values, at):
         raise ValueError("a settled value needs two or more late samples at different times")
     slope, intercept = np.polyfit(settle_times, values, 1)
     return float(slope * at + intercept)
+
+
+def history(charge, previous, output, order=3):
+    """Part of each output explained by the charge of the event before it.
+
+    The output is fitted jointly by a polynomial of the event's own charge and a term linear in
+    the previous charge, h q_prev. The part explained by history is h (q_prev - mean q_prev), so
+    the polynomial's constant keeps the mean. Returns that part for every event, in output units.
+    """
+    charge = np.asarray(charge, dtype=float)
+    previous = np.asarray(previous, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if not charge.size == previous.size == output.size:
+        raise ValueError("charge, previous charge and output differ in length")
+    if charge.size < order + 3:
+        raise ValueError("too few events for the history fit")
+    if not np.all(np.isfinite(output)):
+        raise ValueError("output is not finite")
+    scale = np.max(np.abs(np.concatenate((charge, previous))))
+    if scale == 0 or np.ptp(previous) == 0:
+        raise ValueError("the history fit needs varied charges")
+    own = np.vander(charge / scale, order + 1, increasing=True)
+    design = np.column_stack((own, previous / scale))
+    coefficients, _, rank, _ = np.linalg.lstsq(design, output, rcond=None)
+    if rank < design.shape[1]:
+        raise ValueError("own and previous charge cannot be told apart")
+    return coefficients[-1] * (previous - previous.mean()) / scale
+
+
+def spread(time, value, instants):
+    """Largest minus smallest value of a waveform over the given instants."""
+    return float(np.ptp(sample_at(time, value, instants)))
 
 
 def worst(values, sense="max"):

@@ -4,22 +4,17 @@ BAZCA channel, 100 seeded events at 500 kS/s, high range
 .include circuits/second_stage.spice
 .include circuits/sample_hold.spice
 .include circuits/channel.spice
+.include benches/channel_bench.inc
 .include benches/patterns/events_high.inc
 
-* SUPPLY AND DETECTOR
-VDD vdd 0 PWL(0 0 1u {vdd})
-Cdet in 0 2p
-Ileak in 0 0.1p
-
 Xchannel vdd 0 in range rst rst2 shr shs outr outs channel
-Coutr outr 0 1p
-Couts outs 0 1p
 
-.save v(outr) v(outs) i(vdd)
+* CSA output for the spread of its level after RST opens
+.save v(outr) v(outs) i(vdd) v(xchannel.vcsa)
 .tran 2n {tstop} 0 10n
 
 .control
 run
-write events.raw v(outr) v(outs) i(vdd)
+write events.raw v(outr) v(outs) i(vdd) v(xchannel.vcsa)
 .endc
 .end

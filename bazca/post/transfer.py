@@ -2,10 +2,9 @@
 
 import numpy as np
 
+from bazca.constants import FULL_SCALE
 from bazca.measure import fit_gain, inl_pct
 from bazca.post.common import emit, read_outputs, schedule, waveforms
-
-FULL_SCALE = {"high": 15e-15, "low": 150e-15}
 
 
 def transfer(range_name):

@@ -5,18 +5,24 @@ from the repository root; the output is the same for every run (fixed seed).
 """
 
 import csv
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).parent
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1]))
+
+from bazca import devices                                        # noqa: E402
+from bazca.constants import FULL_SCALE                           # noqa: E402
+from bazca.netlist import channel_cells, devices as leaf_devices  # noqa: E402
+
 SEED = 500_2026
 EDGE = 2e-9
 SOURCE_OHMS = 200
-SETTLE = 8e-6                      # supply ramp of 1 us, then the bias settles
+SETTLE = 12e-6                     # power-up reset: supply ramp of 1 us, then up to 10 us of bias start-up
 PERIOD = 2e-6
-FULL_SCALE = {"high": 15e-15, "low": 150e-15}
 
 # PHASES OF ONE NORMAL PERIOD (start, end)
 NORMAL = {
@@ -27,6 +33,7 @@ NORMAL = {
     "shs": (800e-9, 1950e-9),
 }
 READ_DELAY = 250e-9                # both outputs read this long after the SHS falling edge
+RELEASE_DELAY = 100e-9             # CSA output read this long after the RST falling edge
 RST2_AFTER_SHS = 10e-9             # RST2 rises this long after the SHS falling edge of the period before
 
 
@@ -50,23 +57,23 @@ def normal(charge, kind="event"):
     return Event(kind, charge, PERIOD, dict(NORMAL))
 
 
-def reset_stretched(charge, shr_fall):
-    """Reset phases long enough for every node to settle, then the normal signal timing."""
-    phases = {
-        "rst": (0.0, 1000e-9),
-        "rst2": (0.0, 2000e-9),
-        "shr": (2020e-9, shr_fall),
-        "charge": (shr_fall + 30e-9, shr_fall + 50e-9),
-        "shs": (shr_fall + 70e-9, shr_fall + 1220e-9),
-    }
-    return Event("stretch_reset", charge, shr_fall + 1220e-9 + 380e-9, phases)
-
-
-def signal_stretched(charge, shs_fall):
-    """Normal reset timing, then a signal window long enough for V2 to settle fully."""
+def reset_delayed(charge, delay):
+    """Normal reset timing with the SHR falling edge, the charge and SHS all moved later by delay."""
     phases = dict(NORMAL)
-    phases["shs"] = (800e-9, shs_fall)
-    return Event("stretch_signal", charge, shs_fall + 400e-9, phases)
+    shr_start, shr_end = NORMAL["shr"]
+    phases["shr"] = (shr_start, shr_end + delay)
+    for name in ("charge", "shs"):
+        start, end = NORMAL[name]
+        phases[name] = (start + delay, end + delay)
+    return Event("delayed_reset", charge, PERIOD + delay, phases)
+
+
+def signal_delayed(charge, delay):
+    """Normal timing with the SHS falling edge moved later by delay, and the period with it."""
+    phases = dict(NORMAL)
+    start, end = NORMAL["shs"]
+    phases["shs"] = (start, end + delay)
+    return Event("delayed_signal", charge, PERIOD + delay, phases)
 
 
 def pulse_points(start, end, level):
@@ -74,17 +81,21 @@ def pulse_points(start, end, level):
 
 
 def logic_points(pattern, name):
-    """PWL corners of one logic phase; RST and RST2 are held high while the bias settles.
+    """PWL corners of one logic phase.
 
-    V2 is idle once SHS has fallen, so RST2 rises early in the read window of the period
+    Every phase is high during the power-up reset, so the hold capacitors start at the V2 reset
+    level. SHS falls when the power-up reset ends, and the other phases end with their first
+    period. V2 is idle once SHS has fallen, so RST2 rises early in the read window of the period
     before, which gives the second stage its reset slew before RST opens.
     """
     held = name in ("rst", "rst2")
-    points = [(0.0, 1.0 if held else 0.0)]
+    points = [(0.0, 1.0)]
+    if name == "shs":
+        points += [(SETTLE, 1.0), (SETTLE + EDGE, 0.0)]
     time = SETTLE
-    for event in pattern.events:
+    for index, event in enumerate(pattern.events):
         start, end = event.phases[name]
-        if held and start == 0.0:
+        if (held and start == 0.0) or (index == 0 and name == "shr"):
             points.append((time + end, 1.0))
             points.append((time + end + EDGE, 0.0))
         else:
@@ -98,6 +109,15 @@ def logic_points(pattern, name):
             points.append((rise + EDGE, 1.0))
         time += event.length
     return points
+
+
+def range_of(pattern):
+    """Range of each event in turn: True for the high range."""
+    level = pattern.range_high
+    for event in pattern.events:
+        if event.range_high is not None:
+            level = event.range_high
+        yield level
 
 
 def range_points(pattern):
@@ -165,14 +185,15 @@ def write(pattern):
 
     with open(HERE / f"{pattern.name}.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        handle.write(f"# written by benches/patterns/make_patterns.py; range {'high' if pattern.range_high else 'low'}\n")
-        writer.writerow(["index", "kind", "charge_fc", "reset_edge_ns", "signal_edge_ns", "read_ns",
-                         "reset_settle_ns", "signal_settle_ns"])
+        handle.write(f"# written by benches/patterns/make_patterns.py\n")
+        writer.writerow(["index", "kind", "range", "charge_fc", "release_ns", "reset_edge_ns", "signal_edge_ns",
+                         "read_ns", "reset_settle_ns", "signal_settle_ns"])
         time = SETTLE
-        for index, event in enumerate(pattern.events):
+        for index, (event, high) in enumerate(zip(pattern.events, range_of(pattern))):
             shr_fall = time + event.phases["shr"][1]
             shs_fall = time + event.phases["shs"][1]
-            writer.writerow([index, event.kind, f"{event.charge * 1e15:.6f}",
+            writer.writerow([index, event.kind, "high" if high else "low", f"{event.charge * 1e15:.6f}",
+                             f"{(time + event.phases['rst'][1] + RELEASE_DELAY) * 1e9:.3f}",
                              f"{shr_fall * 1e9:.3f}", f"{shs_fall * 1e9:.3f}",
                              f"{(shs_fall + READ_DELAY) * 1e9:.3f}",
                              f"{(event.phases['shr'][1] - event.phases['rst2'][1]) * 1e9:.3f}",
@@ -183,47 +204,65 @@ def write(pattern):
 def events_pattern(rng):
     full = FULL_SCALE["high"]
     pattern = Pattern("events_high", True)
-    pattern.events += [normal(0.0, "warmup"), normal(full, "warmup")]
     pattern.events += [normal(charge) for charge in rng.uniform(0.0, full, 100)]
-    # Two stretched copies of each sample give the settled value and the slow drift
-    # from input current, which the post script takes out by a straight line.
+    # Two delayed copies of each sample give the settled value and the slow drift from input
+    # current, which the post script takes out by a straight line. Each copy and its reference
+    # follow a full-scale event.
     pattern.events += [normal(full, "reference"), normal(full, "reference"),
-                       reset_stretched(full, 3000e-9), reset_stretched(full, 4000e-9),
+                       reset_delayed(full, 2000e-9), reset_delayed(full, 4000e-9),
                        normal(full, "reference"),
-                       signal_stretched(full, 5000e-9), signal_stretched(full, 9000e-9)]
+                       signal_delayed(full, 3000e-9), signal_delayed(full, 7000e-9)]
     return pattern
 
 
 def transfer_pattern(range_name):
     full = FULL_SCALE[range_name]
     pattern = Pattern(f"transfer_{range_name}", range_name == "high")
-    pattern.events.append(normal(full, "warmup"))
     charges = list(np.linspace(0.0, full, 11)) + [0.01 * full, 0.03 * full]
     pattern.events += [normal(charge) for charge in charges]
     return pattern
+
+
+def in_range(event, high):
+    event.range_high = high
+    return event
 
 
 def modes_pattern():
     """An overload of three times full scale, then range changes, each followed by full-scale events."""
     high, low = FULL_SCALE["high"], FULL_SCALE["low"]
     pattern = Pattern("modes", True)
-    pattern.events += [normal(0.0, "warmup"), normal(high, "high_reference"), normal(3 * high, "overload"),
-                       normal(high, "after_overload")]
-    for kind in ("low_after_change", "low_reference"):
-        event = normal(low, kind)
-        event.range_high = False
-        pattern.events.append(event)
-    for kind in ("high_after_change", "high_reference"):
-        event = normal(high, kind)
-        event.range_high = True
-        pattern.events.append(event)
+    pattern.events += [normal(0.0, "high_zero"), normal(high, "high_reference"), normal(3 * high, "overload"),
+                       normal(high, "after_overload"),
+                       in_range(normal(low, "low_after_change"), False), in_range(normal(low, "low_reference"), False),
+                       in_range(normal(0.0, "low_zero"), False),
+                       in_range(normal(high, "high_after_change"), True), in_range(normal(high, "high_reference"), True)]
     return pattern
 
 
 def pedestal_pattern():
     pattern = Pattern("pedestal", True)
-    pattern.events += [normal(0.0, "warmup"), normal(0.0)]
+    pattern.events += [normal(0.0), normal(0.0), in_range(normal(0.0), False), in_range(normal(0.0), False)]
     return pattern
+
+
+def write_probes():
+    """Operating-point probes of the enc bench, from the device table in bazca/devices.py."""
+    root = HERE.parents[1]
+    models = leaf_devices(channel_cells(root))
+    devices.check(root)
+    lines = ["* enc bench probes, written by benches/patterns/make_patterns.py from bazca/devices.py"]
+    names = []
+    for name in sorted({member for path in devices.HELD_PATHS.values() for member in path}):
+        vector = devices.probe_vector("gds", name)
+        lines.append(f"let {vector} = {devices.mos_probe(name, models, 'gds')}")
+        names.append(vector)
+    for name in sorted(devices.GATES.values()):
+        vector = devices.probe_vector("ige", name)
+        lines.append(f"let {vector} = {devices.mos_probe(name, models, 'ige')}")
+        names.append(vector)
+    lines.append(f"set probes = ( {' '.join(names)} )")
+    (HERE / "enc_probes.inc").write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -231,6 +270,7 @@ def main():
     for pattern in (events_pattern(rng), transfer_pattern("high"), transfer_pattern("low"), modes_pattern(),
                     pedestal_pattern()):
         write(pattern)
+    write_probes()
 
 
 if __name__ == "__main__":

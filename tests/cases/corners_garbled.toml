@@ -1,0 +1,6 @@
+kind = "models"
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+temp = 85
