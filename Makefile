@@ -1,28 +1,44 @@
-PYTHON ?= python3
+SHELL := /bin/bash
 SIGNOFF ?= signoff
+HOST_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-EVENTS_RUN := build/signoff/bazca.sim.events/spec/events/tt
+EVENTS_OUT := build/signoff/bazca.sim.events
+EVENTS_RUN := $(EVENTS_OUT)/spec/events/tt
 
-.PHONY: setup patterns tables events pytest signoff test headroom clean
+# Post scripts run as "python3" under signoff, so the environment comes first on PATH.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-setup:
-	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
+.PHONY: setup patterns tables events pytest signoff test headroom crossings clean
+
+# PYTHON ENVIRONMENT
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+setup: $(VENV)/ready
 
 # GENERATED INPUTS
-patterns:
+patterns: $(VENV)/ready
 	$(PYTHON) benches/patterns/make_patterns.py
 
-tables:
+tables: $(VENV)/ready
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/switches.py
 
 # MAIN JOB: 100 events at typical
+# A missed row makes signoff exit non-zero, so the status is kept until the plot is drawn.
 events: patterns
-	$(SIGNOFF) sim signoff/bazca.toml events --corner tt
-	$(PYTHON) -m bazca.plot_events $(EVENTS_RUN)/events.raw doc/events_tt.png
+	@$(SIGNOFF) sim signoff/bazca.toml events --corner tt 2>&1 | tee build/events_tt.log; status=$${PIPESTATUS[0]}; \
+	$(PYTHON) -m bazca.plot_events $(EVENTS_RUN)/events.raw build/events_tt.png || exit 1; \
+	echo; echo "Rows missed at tt:"; grep -E "^row .*(missed|not measured)" build/events_tt.log || echo "none"; \
+	exit $$status
 
 # TESTS
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 signoff: patterns
@@ -34,8 +50,11 @@ signoff: patterns
 test: pytest signoff
 
 # OUTSIDE CI
-headroom:
+headroom: $(VENV)/ready
 	$(PYTHON) -m bazca.headroom
+
+crossings: patterns
+	$(PYTHON) -m bazca.crossings
 
 clean:
 	rm -rf build

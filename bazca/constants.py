@@ -9,6 +9,7 @@ LIMITS = ROOT / "signoff" / "bazca.limits.toml"
 FULL_SCALE = {"high": 15e-15, "low": 150e-15}     # coulombs
 NOMINAL_GAIN = {"high": 20e12, "low": 2e12}       # V/C
 TS = 1.22e-6                                      # reset sample to signal sample
+POWER_UP_RESET = 12e-6                            # supply ramp of 1 us, then up to 10 us of bias start-up
 
 
 def corners(path=LIMITS):

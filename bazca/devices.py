@@ -15,6 +15,15 @@ HELD_PATHS = {
     "vr": ("xstage2.xsv", "xstage2.xsvp"),
 }
 
+# SWITCHES AND LOGIC
+# Switches get their on-resistance printed by make headroom; logic (inverters and
+# switch dummies) is listed without a saturation flag.
+SWITCHES = ("xcsa.xsrst", "xcsa.xsrange", "xcsa.xsrr", "xcsa.xsref", "xcsa.xscr", "xcsa.xscs",
+            "xstage2.xsr", "xstage2.xsrp", "xstage2.xsv", "xstage2.xsvp", "xhold.xswr", "xhold.xsws")
+LOGIC = ("xcsa.xirp", "xcsa.xirn", "xcsa.xisp", "xcsa.xisn", "xcsa.xilp", "xcsa.xiln",
+         "xstage2.xdr", "xstage2.xdrp", "xstage2.xdv", "xstage2.xdvp", "xstage2.xip", "xstage2.xin",
+         "xhold.xdwr", "xhold.xdws", "xhold.xipr", "xhold.xinr", "xhold.xips", "xhold.xins")
+
 # INPUT PAIR GATE CURRENT
 GATES = {"in": "xcsa.xmp1", "ref": "xcsa.xmp2"}
 
@@ -42,7 +51,7 @@ SIGNAL_HALF = ("xhold.xsws", "xhold.xdws", "xhold.xmfs", "xhold.xmss", "xhold.xm
 
 def listed():
     """Every device named in this table."""
-    names = set(GATES.values()) | set(SIGNAL_HALF)
+    names = set(GATES.values()) | set(SIGNAL_HALF) | set(SWITCHES) | set(LOGIC)
     for group in (HELD_PATHS, NOISE_GROUPS):
         for members in group.values():
             names.update(name for name in members if "*" not in name and "." in name)

@@ -2,99 +2,62 @@
 
 Runs outside CI: `make headroom`. The channel cannot be solved at DC outside reset, because
 IN and the stage-2 input then have no DC path, so the margins are read from a short transient:
-once at the end of reset (every reset switch closed, SHR tracking) and once with a full-scale
-charge on the CSA while SHS tracks.
+once at the end of the power-up reset (every reset switch closed, SHR and SHS tracking) and once
+with a full-scale charge on the CSA while SHS tracks.
 """
 
 import argparse
-import re
+import os
 import subprocess
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from bazca.measure import worst
+from bazca import devices
+from bazca.constants import FULL_SCALE, POWER_UP_RESET, corners
+from bazca.netlist import LEAVES, MOS, flatten, parse
 from bazca.rawfile import read_raw
 
-KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
-CORNERS = {
-    "tt": ("tt", 1.2, 27, "typ"),
-    "ss_cold": ("ss", 1.08, -20, "wcs"),
-    "ss_hot": ("ss", 1.08, 85, "wcs"),
-    "ff_hot": ("ff", 1.32, 85, "bcs"),
-}
-LEAVES = ["bias", "charge_amplifier", "second_stage", "sample_hold", "channel"]
-FULL_SCALE = 15e-15
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+TOP_NETS = "vdd 0 in range rst rst2 shr shs outr outs".split()
+ON_OHMS = 1e6                    # a switch counts as on below this
 
-# TIMELINE (seconds): supply ramp, reset, one full-scale event
-RESET_END = 8e-6
+# TIMELINE (seconds): supply ramp and power-up reset, then one full-scale event
 EDGES = {
-    "rst": [(0, 1), (RESET_END, 1), (RESET_END + 2e-9, 0)],
-    "rst2": [(0, 1), (RESET_END + 150e-9, 1), (RESET_END + 152e-9, 0)],
-    "shr": [(0, 1), (RESET_END + 580e-9, 1), (RESET_END + 582e-9, 0)],
-    "shs": [(0, 0), (RESET_END + 650e-9, 0), (RESET_END + 652e-9, 1)],
+    "rst": [(0, 1), (POWER_UP_RESET, 1), (POWER_UP_RESET + 2e-9, 0)],
+    "rst2": [(0, 1), (POWER_UP_RESET + 150e-9, 1), (POWER_UP_RESET + 152e-9, 0)],
+    "shr": [(0, 1), (POWER_UP_RESET + 580e-9, 1), (POWER_UP_RESET + 582e-9, 0)],
+    "shs": [(0, 1), (POWER_UP_RESET, 1), (POWER_UP_RESET + 2e-9, 0),
+            (POWER_UP_RESET + 650e-9, 0), (POWER_UP_RESET + 652e-9, 1)],
 }
-CHARGE = (RESET_END + 610e-9, RESET_END + 630e-9)
-INSTANTS = {"reset": RESET_END - 100e-9, "full": RESET_END + 1800e-9}
-MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+CHARGE = (POWER_UP_RESET + 610e-9, POWER_UP_RESET + 630e-9)
+INSTANTS = {"reset": POWER_UP_RESET - 100e-9, "full": POWER_UP_RESET + 1800e-9}
+QUANTITIES = ("vds", "vdss", "gds")
 
 
-def subcircuits(paths):
-    """Instances of each subcircuit: (name, cell) pairs."""
-    cells = {}
-    current = None
-    for path in paths:
-        lines = Path(path).read_text().splitlines()
-        joined = []
-        for line in lines:
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            else:
-                joined.append(line)
-        for line in joined:
-            words = line.split(";")[0].split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt":
-                current = words[1]
-                cells[current] = []
-            elif words[0].lower().startswith(".ends"):
-                current = None
-            elif current and words[0][0].lower() == "x":
-                cell = next(word for word in reversed(words) if "=" not in word)
-                cells[current].append((words[0].lower(), cell))
-    return cells
-
-
-def transistors(cells, cell, prefix):
-    for name, child in cells.get(cell, []):
-        if child in MOS:
-            yield f"{prefix}.{name}", child
-        else:
-            yield from transistors(cells, child, f"{prefix}.{name}")
-
-
-def deck(corner, range_high, devices, root):
-    process, vdd, temp, passive = CORNERS[corner]
+def deck(corner, setting, range_high, channel, nodes):
+    passive = {key: setting.get(key, "typ") for key in ("res", "cap")}
     lines = [f"headroom {corner}",
-             f".lib {KIT}/models/cornerMOSlv.lib mos_{process}",
-             f".lib {KIT}/models/cornerRES.lib res_{passive}",
-             f".lib {KIT}/models/cornerCAP.lib cap_{passive}",
-             f".temp {temp}", f".param vdd={vdd}"]
-    lines += [f".include {root}/circuits/{leaf}.spice" for leaf in LEAVES]
+             f".lib {KIT}/models/cornerMOSlv.lib mos_{setting['process']}",
+             f".lib {KIT}/models/cornerRES.lib res_{passive['res']}",
+             f".lib {KIT}/models/cornerCAP.lib cap_{passive['cap']}",
+             f".temp {setting['temp']}", f".param vdd={setting['vdd']}"]
+    lines += [f".include {Path.cwd() / 'circuits' / leaf}.spice" for leaf in LEAVES]
     lines += ["VDD vdd 0 PWL(0 0 1u {vdd})", "Cdet in 0 2p",
               f"Vrange range_drive 0 {'{vdd}' if range_high else 0}",
               "Rrange range_drive range 200"]
     for pin, points in EDGES.items():
-        corners = " ".join(f"{time * 1e9:.1f}n {'{vdd}' if level else 0}" for time, level in points)
-        lines += [f"V{pin} {pin}_drive 0 PWL({corners})", f"R{pin} {pin}_drive {pin} 200"]
-    level = FULL_SCALE * (1 if range_high else 10) / (CHARGE[1] - CHARGE[0] - 2e-9)
+        corners_text = " ".join(f"{time * 1e9:.1f}n {'{vdd}' if level else 0}" for time, level in points)
+        lines += [f"V{pin} {pin}_drive 0 PWL({corners_text})", f"R{pin} {pin}_drive {pin} 200"]
+    full = FULL_SCALE["high" if range_high else "low"]
+    level = full / (CHARGE[1] - CHARGE[0] - 2e-9)
     start, end = (time * 1e9 for time in CHARGE)
     lines.append(f"Idet in 0 PWL(0 0 {start:.1f}n 0 {start + 2:.1f}n {level:.6g} {end - 2:.1f}n {level:.6g} {end:.1f}n 0)")
-    lines += ["Xchannel vdd 0 in range rst rst2 shr shs outr outs channel",
+    lines += [f"Xchannel {' '.join(TOP_NETS)} channel",
               "Coutr outr 0 1p", "Couts outs 0 1p", ".option method=gear reltol=1e-4"]
-    saved = [f"@n{path}.n{kind}[{quantity}]" for path, kind in devices for quantity in ("vds", "vdss", "gds")]
+    saved = [f"@n.{path}.n{model}[{quantity}]" for path, (model, _) in channel.items() for quantity in QUANTITIES]
+    saved += [f"v({node})" for node in nodes]
     for index in range(0, len(saved), 8):
         lines.append(".save " + " ".join(saved[index:index + 8]))
     lines += [f".tran 5n {(INSTANTS['full'] + 50e-9) * 1e6:.3f}u 0 10n", ".control", "run",
@@ -102,10 +65,10 @@ def deck(corner, range_high, devices, root):
     return "\n".join(lines) + "\n"
 
 
-def operating_points(corner, range_high, devices, root, folder):
-    """Vds, Vdsat and gds of every device at each instant of the timeline."""
+def operating_points(corner, setting, range_high, channel, nodes, folder):
+    """Vds, Vdsat and gds of every device, and the switch node voltages, at each instant."""
     path = folder / f"{corner}.sp"
-    path.write_text(deck(corner, range_high, devices, root))
+    path.write_text(deck(corner, setting, range_high, channel, nodes))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
         f"osdi {KIT}/osdi/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
@@ -115,54 +78,77 @@ def operating_points(corner, range_high, devices, root, folder):
 
     def vector(name):
         # ngspice files a saved voltage-like device quantity under v(...)
-        return plot.vectors.get(name.lower(), plot.vectors.get(f"v({name})".lower()))
+        for key in (name.lower(), f"v({name})".lower()):
+            if key in plot.vectors:
+                return plot.vectors[key]
+        raise SystemExit(f"{corner}: {name} is missing from the headroom run")
 
     values = {}
     for instant, time in INSTANTS.items():
-        for path_name, kind in devices:
-            device = f"@n{path_name}.n{kind}"
+        for path_name, (model, _) in channel.items():
+            device = f"@n.{path_name}.n{model}"
             values[(path_name, instant)] = tuple(
-                float(np.interp(time, plot.scale, vector(f"{device}[{quantity}]"))) for quantity in ("vds", "vdss", "gds"))
+                float(np.interp(time, plot.scale, vector(f"{device}[{quantity}]"))) for quantity in QUANTITIES)
+        for node in nodes:
+            values[(node, instant)] = float(np.interp(time, plot.scale, vector(f"v({node})")))
     return values
+
+
+def source_voltage(model, terminals, levels):
+    """Channel end that sets the gate drive: the lower terminal of an NMOS, the higher of a PMOS."""
+    pair = [0.0 if node == "0" else levels[node] for node in (terminals[0], terminals[2])]
+    return min(pair) if model == "sg13_lv_nmos" else max(pair)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--root", type=Path, default=Path.cwd())
-    parser.add_argument("--switch-pattern", default=r"\.xs\w*$",
-                        help="regular expression that marks a switch's instance name")
-    parser.add_argument("--logic-pattern", default=r"\.x[id]\w*$",
-                        help="regular expression that marks inverters and switch dummies")
-    arguments = parser.parse_args()
-    root = arguments.root.resolve()
+    parser.parse_args()
 
-    cells = subcircuits([root / "circuits" / f"{leaf}.spice" for leaf in LEAVES])
-    devices = list(transistors(cells, "channel", ".xchannel"))
-    switches = re.compile(arguments.switch_pattern)
-    logic = re.compile(arguments.logic_pattern)
-    margins, resistance = {}, {}
+    devices.check(Path.cwd())
+    channel = {path: entry for path, entry in
+               flatten(parse([Path("circuits") / f"{leaf}.spice" for leaf in LEAVES]), "channel", "xchannel",
+                       TOP_NETS).items() if entry[0] in MOS}
+    switches = {f"xchannel.{name}" for name in devices.SWITCHES}
+    logic = {f"xchannel.{name}" for name in devices.LOGIC}
+    nodes = sorted({node for path in switches for node in channel[path][1][:3] if node != "0"})
+
+    margins, switch_samples = {}, {}
     with tempfile.TemporaryDirectory() as scratch:
-        for corner in CORNERS:
+        for corner, setting in corners().items():
             for range_name in ("high", "low"):
-                values = operating_points(corner, range_name == "high", devices, root, Path(scratch))
-                for (path, instant), (vds, vdss, gds) in values.items():
-                    margins.setdefault(path, {})[(corner, f"{range_name} {instant}")] = abs(vds) - abs(vdss)
-                    if corner == "ss_cold":
-                        resistance.setdefault(path, []).append(1 / gds if gds > 0 else float("inf"))
+                values = operating_points(corner, setting, range_name == "high", channel, nodes, Path(scratch))
+                for instant in INSTANTS:
+                    where = (corner, f"{range_name} {instant}")
+                    levels = {node: values[(node, instant)] for node in nodes}
+                    for path, (model, terminals) in channel.items():
+                        vds, vdss, gds = values[(path, instant)]
+                        margins.setdefault(path, {})[where] = abs(vds) - abs(vdss)
+                        if path in switches and gds > 1 / ON_OHMS:
+                            source = source_voltage(model, terminals, levels)
+                            drive = setting["vdd"] - source if model == "sg13_lv_nmos" else source
+                            switch_samples.setdefault(path, []).append((drive, source, 1 / gds, where))
 
-    print(f"{'device':40} {'worst Vds-Vdsat (mV)':>21} {'at':>19}")
+    print(f"{'device':34} {'role':7} {'worst Vds-Vdsat (mV)':>21} {'at':>22}")
     for path, results in margins.items():
-        if switches.search(path) or logic.search(path):
-            continue
-        margin = worst(results.values(), "min")
+        role = "switch" if path in switches else "logic" if path in logic else "analog"
         where = min(results, key=results.get)
-        flag = "" if margin >= 0 else "  below saturation"
-        print(f"{path:40} {margin * 1e3:21.1f} {where[0] + ' ' + where[1]:>19}{flag}")
+        margin = results[where]
+        flag = "  below saturation" if margin < 0 and role == "analog" else ""
+        print(f"{path:34} {role:7} {margin * 1e3:21.1f} {where[0] + ' ' + where[1]:>22}{flag}")
 
-    print(f"\n{'switch':40} {'on-resistance at ss_cold (ohm)':>31}")
-    for path in margins:
-        if switches.search(path):
-            print(f"{path:40} {min(resistance[path]):31.4g}")
+    # An on NMOS switch has its gate at VDD, so its drive is least where its source sits
+    # highest against the corner's supply (ss_hot for the hold switches); an on PMOS switch
+    # has its gate at VSS. The largest on-resistance seen anywhere is printed beside it.
+    print(f"\n{'switch':34} {'on-resistance (ohm)':>20} {'source (V)':>11} {'drive (V)':>10} {'at':>22}"
+          f" {'largest (ohm)':>14}")
+    for path in sorted(switches):
+        samples = switch_samples.get(path)
+        if not samples:
+            raise SystemExit(f"{path} is never on in the headroom runs")
+        drive, source, resistance, where = min(samples, key=lambda sample: sample[0])
+        largest = max(sample[2] for sample in samples)
+        print(f"{path:34} {resistance:20.4g} {source:11.3f} {drive:10.3f} {where[0] + ' ' + where[1]:>22}"
+              f" {largest:14.4g}")
 
 
 if __name__ == "__main__":

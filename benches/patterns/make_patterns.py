@@ -15,13 +15,13 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 
 from bazca import devices                                        # noqa: E402
-from bazca.constants import FULL_SCALE                           # noqa: E402
+from bazca.constants import FULL_SCALE, POWER_UP_RESET, ROOT     # noqa: E402
 from bazca.netlist import channel_cells, devices as leaf_devices  # noqa: E402
 
 SEED = 500_2026
 EDGE = 2e-9
 SOURCE_OHMS = 200
-SETTLE = 12e-6                     # power-up reset: supply ramp of 1 us, then up to 10 us of bias start-up
+SETTLE = POWER_UP_RESET
 PERIOD = 2e-6
 
 # PHASES OF ONE NORMAL PERIOD (start, end)
@@ -248,9 +248,8 @@ def pedestal_pattern():
 
 def write_probes():
     """Operating-point probes of the enc bench, from the device table in bazca/devices.py."""
-    root = HERE.parents[1]
-    models = leaf_devices(channel_cells(root))
-    devices.check(root)
+    models = leaf_devices(channel_cells(ROOT))
+    devices.check(ROOT)
     lines = ["* enc bench probes, written by benches/patterns/make_patterns.py from bazca/devices.py"]
     names = []
     for name in sorted({member for path in devices.HELD_PATHS.values() for member in path}):

@@ -1,0 +1,90 @@
+"""Each block's shortest bench at the crossing corners, outside CI: `make crossings`."""
+
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+CONFIG = Path("crossings/bazca.toml")
+OUT = Path("build/crossings")
+BENCHES = {                      # the shortest bench that holds rows of each block
+    "charge_amplifier": "enc",
+    "second_stage": "loop_stage2",
+    "sample_hold": "pedestal",
+    "bias": "startup",
+}
+ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed|not measured)\b[^:]*:\s*(?P<text>.*)$")
+
+
+def crossing_corners():
+    """Corners that the crossings configuration adds to the specification's."""
+    with open(CONFIG, "rb") as handle:
+        table = tomllib.load(handle)
+    names = [corner["name"] for corner in table.get("corner", [])]
+    if not names:
+        raise SystemExit(f"{CONFIG} names no crossing corner")
+    return names
+
+
+def run(bench, corner):
+    """One bench at one corner; returns the exit status and every output line."""
+    out = OUT / f"{bench}_{corner}"
+    command = ["signoff", "sim", "-j", "1", "--samples", "0", "--out", str(out), str(CONFIG), bench,
+               "--corner", corner]
+    result = subprocess.run(command, capture_output=True, text=True)
+    return result.returncode, (result.stdout + result.stderr).splitlines()
+
+
+def value_of(text):
+    """The measured figure of a row line, without its limits."""
+    return text.split(" (")[0].strip()
+
+
+def source_state():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "circuits", "benches"], capture_output=True,
+                           text=True).stdout.strip()
+    return f"{commit or 'unknown commit'}{' with uncommitted circuit or bench changes' if dirty else ''}"
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    corners = crossing_corners()
+    log = [f"crossings of {CONFIG} on {source_state()}"]
+    table = {}
+    failed = []
+    for corner in corners:
+        for block, bench in BENCHES.items():
+            status, lines = run(bench, corner)
+            log += ["", f"== {bench} ({block}) at {corner}: exit {status}"] + lines
+            rows = [ROW.match(line) for line in lines]
+            rows = [match for match in rows if match]
+            if not rows:
+                failed.append(f"{bench} at {corner} printed no row")
+            for match in rows:
+                table.setdefault((block, match["row"]), {})[corner] = (match["verdict"], value_of(match["text"]))
+                if match["verdict"] != "met":
+                    failed.append(f"{match['row']} {match['verdict']} at {corner}")
+            print(f"{bench} at {corner}: exit {status}, {len(rows)} rows", flush=True)
+
+    log += ["", "SUMMARY"] + (failed or ["every row met"])
+    (OUT / "results.txt").write_text("\n".join(log) + "\n")
+
+    rst = [".. list-table::", "   :header-rows: 1", "", "   * - Row"] + [f"     - {corner}" for corner in corners]
+    for (block, row), results in table.items():
+        rst.append(f"   * - {row}")
+        for corner in corners:
+            verdict, value = results.get(corner, ("not run", ""))
+            mark = "" if verdict == "met" else f" ({verdict})"
+            rst.append(f"     - {value}{mark}")
+    (OUT / "table.rst").write_text("\n".join(rst) + "\n")
+
+    print(f"\n{OUT / 'results.txt'}, {OUT / 'table.rst'}")
+    for line in failed:
+        print(line)
+    if failed:
+        raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    main()
