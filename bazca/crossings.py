@@ -13,6 +13,7 @@ BENCHES = {                      # the shortest bench that holds rows of each bl
     "sample_hold": "pedestal",
     "bias": "startup",
 }
+NOMINAL = {"pedestal": ("pedestal", "pedestal_mv", "mV")}   # rows run under mismatch: bench, row, figure
 ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed|not measured)\b[^:]*:\s*(?P<text>.*)$")
 
 
@@ -33,6 +34,29 @@ def run(bench, corner):
                "--corner", corner]
     result = subprocess.run(command, capture_output=True, text=True)
     return result.returncode, (result.stdout + result.stderr).splitlines()
+
+
+def row_limits(name):
+    """Limits of a specification row, from the configuration and the files it includes."""
+    path = CONFIG
+    while path:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+        for row in table.get("spec", []):
+            if row["name"] == name:
+                return row.get("min", float("-inf")), row.get("max", float("inf"))
+        path = Path(table["include"]) if "include" in table else None
+    raise SystemExit(f"no row {name} in {CONFIG} or its includes")
+
+
+def figures(lines, bench, corner):
+    """Figures from the bench's own line, 'BENCH CORNER: name=value, ...'."""
+    prefix = f"{bench} {corner}: "
+    for line in lines:
+        if line.startswith(prefix):
+            pairs = [item.split("=", 1) for item in line[len(prefix):].split(", ") if "=" in item]
+            return {name.strip(): value.strip() for name, value in pairs}
+    return {}
 
 
 def value_of(text):
@@ -59,7 +83,19 @@ def main():
             log += ["", f"== {bench} ({block}) at {corner}: exit {status}"] + lines
             rows = [ROW.match(line) for line in lines]
             rows = [match for match in rows if match]
-            if not rows:
+            if bench in NOMINAL:
+                # --samples 0 leaves a mismatch row out, so its nominal figure is judged here
+                row, figure, unit = NOMINAL[bench]
+                value = figures(lines, bench, corner).get(figure)
+                if value is None:
+                    failed.append(f"{bench} at {corner} printed no {figure}")
+                    continue
+                low, high = row_limits(row)
+                verdict = "met" if low <= float(value) <= high else "missed"
+                table.setdefault((block, f"{row} (nominal)"), {})[corner] = (verdict, f"{value} {unit}")
+                if verdict != "met":
+                    failed.append(f"{row} (nominal) {verdict} at {corner}")
+            elif not rows:
                 failed.append(f"{bench} at {corner} printed no row")
             for match in rows:
                 table.setdefault((block, match["row"]), {})[corner] = (match["verdict"], value_of(match["text"]))

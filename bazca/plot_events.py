@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from bazca.constants import FULL_SCALE
 from bazca.measure import fit_gain
 from bazca.post.common import read_outputs, schedule
 from bazca.rawfile import read_raw
@@ -33,7 +34,8 @@ def main():
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True,
                                           gridspec_kw={"height_ratios": [3, 1]})
     upper.plot(charge, output, ".", markersize=4)
-    upper.plot([0, 15], [offset, offset + 15 * gain], lw=0.8)
+    full = FULL_SCALE["high"] * 1e15
+    upper.plot([0, full], [offset, offset + full * gain], lw=0.8)
     upper.set_ylabel("OUTR - OUTS (mV)")
     upper.set_title(f"100 events, high range, schematic, {corner}: {gain:.3f} mV/fC", fontsize=9)
     lower.plot(charge, output - (offset + gain * charge), ".", markersize=4)

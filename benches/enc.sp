@@ -123,7 +123,11 @@ echo "v2_op_error_mv = $&v2_error_mv"
 write enc_levels.raw level_vcsa level_v2 op_vcsa op_v2 $probes
 
 * NOISE AND GAIN, 2 PF
-* The output pin first, then V2 and the signal hold node for comparison.
+* The output pin first, then V2 and the signal hold node for comparison. The
+* post script weights every source ahead of the signal half's own devices by
+* the CDS transfer 4 sin^2(pi f Ts). The signal half's switch, dummy, follower
+* and follower source count twice and flat, once for themselves and once for
+* the independent copy in the reset half.
 noise v(outs) iq dec 20 10 1e9 1
 setplot previous
 write enc_noise.raw

@@ -101,19 +101,36 @@ Project rows:
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models,
-Python 3.11, GNU make, and the sign-off command `signoff`, which judges every row of the
-specification. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN
-means that everything that failed is on the pending list, `signoff/pending`.
+Python 3.11 or later with its `venv` module, GNU make, bash, and the sign-off command `signoff`,
+which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff` is
+signed off; SIGNOFF OPEN means that everything that failed is on the pending list,
+`signoff/pending`.
+
+Every target that runs Python first builds `build/venv` from `requirements.txt`, and puts it first
+on PATH, so the post scripts that `signoff` starts find their packages there. No separate set-up
+step is needed, and a distribution Python that refuses pip is never asked to install anything.
 
 ```
-make setup     # Python packages from requirements.txt
-make events    # the main job: 100 events at typical, events read and gain, doc/events_tt.png
+make events    # the main job: 100 events at typical, build/events_tt.png, and the rows it missed
 make test      # Python tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-Other targets, outside CI: `make headroom` (every transistor's margin of Vds over its saturation
-voltage at each corner, and each switch's on-resistance at ss_cold), `make tables` (the gm/ID
-and switch tables), `make patterns` (the benches' phase and charge sources).
+`make events` runs to its end when `signoff sim` misses a row. It still draws the plot, lists the
+missed rows, and then exits with the status of `signoff sim`. CI runs `.ci/run`, which installs
+`python3-venv` when the plain `python3` lacks it and then runs `make test`.
+
+Other targets, outside CI:
+
+| Target | Result |
+|---|---|
+| `make headroom` | every transistor's margin of Vds over its saturation voltage at each corner, and each switch's on-resistance where its gate drive is least (its source highest against the supply) |
+| `make crossings` | each block's shortest bench at the crossing corners of `crossings/bazca.toml`, into `build/crossings/` (see `doc/crossings.rst`) |
+| `make tables` | the gm/ID and switch tables |
+| `make patterns` | the benches' phase and charge sources, the schedules, and the enc bench's probes |
+
+While working, one bench runs at one corner with
+`signoff sim signoff/bazca.toml BENCH --corner CORNER -j 1`. Rows with mismatch samples are run
+at every corner given, so `--samples 0` leaves them out of a quick run of a transfer bench.
 
 ## Files
 
