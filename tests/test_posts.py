@@ -107,3 +107,55 @@ def test_corners_from_the_limits():
 def test_a_corner_without_supply_fails():
     with pytest.raises(ValueError, match="vdd"):
         corners(CASES / "corners_garbled.toml")
+
+
+MODES_KINDS = ["high_zero", "high_reference", "overload", "after_overload", "low_after_change", "low_reference",
+               "low_zero", "high_after_change", "high_reference"]
+MODES_CHARGE = [0, 15e-15, 45e-15, 15e-15, 150e-15, 150e-15, 0, 15e-15, 15e-15]
+
+
+def modes_output(high_gain, low_gain, overload_error=0.0, low_error=0.0, high_error=0.0):
+    gains = [high_gain] * 4 + [low_gain] * 3 + [high_gain] * 2
+    output = [0.002 + gain * charge for gain, charge in zip(gains, MODES_CHARGE)]
+    output[2] = 0.002 + high_gain * 17e-15              # clipped overload
+    output[3] += overload_error
+    output[4] += low_error
+    output[7] += high_error
+    return output
+
+
+@pytest.mark.parametrize("high_gain, low_gain", [(18e12, 2.2e12), (22e12, 1.8e12)])
+def test_modes_divide_by_each_range_fitted_full_scale(high_gain, low_gain):
+    from bazca.post.modes import recovery
+    error = 0.6e-3
+    figures = recovery(MODES_KINDS, MODES_CHARGE, modes_output(high_gain, low_gain, error, -error, 2 * error))
+    high_full, low_full = high_gain * 15e-15, low_gain * 150e-15
+    assert figures["high_full_scale_mv"] == pytest.approx(high_full * 1e3)
+    assert figures["low_full_scale_mv"] == pytest.approx(low_full * 1e3)
+    assert figures["overload_recovery_pct"] == pytest.approx(error / high_full * 100)
+    assert figures["range_change_low_pct"] == pytest.approx(error / low_full * 100)
+    assert figures["range_change_high_pct"] == pytest.approx(2 * error / high_full * 100)
+    assert figures["range_change_pct"] == figures["range_change_high_pct"]
+
+
+def test_modes_without_a_reference_fail():
+    from bazca.post.modes import recovery
+    kinds = ["high_zero" if kind == "low_zero" else kind for kind in MODES_KINDS]
+    with pytest.raises(ValueError):
+        recovery(kinds, MODES_CHARGE, modes_output(20e12, 2e12))
+
+
+@pytest.mark.parametrize("high, low, expected", [(-0.8e-3, 0.3e-3, -0.8e-3), (0.3e-3, -0.8e-3, -0.8e-3),
+                                                  (1.1e-3, -0.2e-3, 1.1e-3)])
+def test_pedestal_takes_the_larger_range(high, low, expected):
+    from bazca.post.pedestal import pedestals
+    figures = pedestals(["high", "high", "low", "low"], [high / 2, high, low, low / 3])
+    assert figures["high"] == pytest.approx(high)
+    assert figures["low"] == pytest.approx(low)
+    assert figures["both"] == pytest.approx(expected)
+
+
+def test_pedestal_needs_both_ranges():
+    from bazca.post.pedestal import pedestals
+    with pytest.raises(ValueError, match="low"):
+        pedestals(["high", "high"], [0.1e-3, 0.2e-3])
