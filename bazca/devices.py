@@ -29,7 +29,8 @@ GATES = {"in": "xcsa.xmp1", "ref": "xcsa.xmp2"}
 
 # NOISE GROUPS
 # A pattern ending in ".*" takes every device below it that no named group holds.
-# Top-level names (no dot) are testbench elements.
+# Top-level names (no dot) are testbench elements. The diode that biases both follower
+# sources (XMBS, XMBK) is counted with the followers.
 NOISE_GROUPS = {
     "input_pair": ("xcsa.xmp1", "xcsa.xmp2"),
     "sinks": ("xcsa.xmn1", "xcsa.xmn2"),
@@ -45,7 +46,8 @@ NOISE_GROUPS = {
     "testbench": ("*",),
 }
 
-# The signal half's own devices, whose noise the hold capacitor does not see as a sample
+# SIGNAL HALF
+# Its own devices count twice with a flat weight, the second time for the matching reset half.
 SIGNAL_HALF = ("xhold.xsws", "xhold.xdws", "xhold.xmfs", "xhold.xmss", "xhold.xmks")
 
 
