@@ -39,21 +39,29 @@ Iq 0 in dc 0 ac 1
 * by gate current through paths of 100 Gohm or more. Each held node is tied
 * instead through a noiseless inductor to the node that its reset switch ties it
 * to, so the operating point is the reset level with every loop closed at DC.
-* The bench switches keep these paths open during the transient.
+* The bench switches keep these paths open during the transient. The 1 aF across
+* each inductor gives the node between switch and inductor a capacitance, without
+* which the transient fails to start at some corners.
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 Vhold hold 0 0
 Shin in hold_in hold 0 hold_switch
 Lhin hold_in xchannel.vcsa 1e12
+Chin hold_in xchannel.vcsa 1a
 Shlow xchannel.xcsa.lowcap hold_low hold 0 hold_switch
 Lhlow hold_low in 1e12
+Chlow hold_low in 1a
 Shcx xchannel.xcsa.compx hold_cx hold 0 hold_switch
 Lhcx hold_cx xchannel.vcsa 1e12
+Chcx hold_cx xchannel.vcsa 1a
 Shref xchannel.xcsa.refg hold_ref hold 0 hold_switch
 Lhref hold_ref xchannel.vref1 1e12
+Chref hold_ref xchannel.vref1 1a
 Shx xchannel.xstage2.x hold_x hold 0 hold_switch
 Lhx hold_x xchannel.v2 1e12
+Chx hold_x xchannel.v2 1a
 Shvr xchannel.xstage2.vr hold_vr hold 0 hold_switch
 Lhvr hold_vr xchannel.vref2 1e12
+Chvr hold_vr xchannel.vref2 1a
 
 * The 0.1 pA detector leakage enters as the shot noise of a resistor of
 * 2kT/(qI) across the IN hold path, which carries no DC current. Its value is
