@@ -29,6 +29,19 @@ def inl_pct(charge, output, full_scale_charge):
     return float(np.max(np.abs(residual)) / abs(slope * full_scale_charge) * 100.0)
 
 
+def fitted_full_scale(charge, output, full_scale_charge):
+    """Output span of a full-scale event: the fitted gain times the full-scale charge."""
+    slope, _ = fit_gain(charge, output)
+    return slope * full_scale_charge
+
+
+def deviation_pct(value, reference, full_output):
+    """Distance of an output from its reference, in percent of the full-scale output."""
+    if full_output == 0 or not np.isfinite(full_output):
+        raise ValueError("no full-scale output to divide by")
+    return float(abs(value - reference) / abs(full_output) * 100.0)
+
+
 def sample_at(time, value, instants):
     """Waveform value at each instant, by linear interpolation; instants must lie inside the record."""
     time = np.asarray(time, dtype=float)
@@ -58,6 +71,38 @@ def settled_value(settle_times, values, at):
         raise ValueError("a settled value needs two or more late samples at different times")
     slope, intercept = np.polyfit(settle_times, values, 1)
     return float(slope * at + intercept)
+
+
+def history(charge, previous, output, order=3):
+    """Part of each output explained by the charge of the event before it.
+
+    The output is fitted jointly by a polynomial of the event's own charge and a term linear in
+    the previous charge, h q_prev. The part explained by history is h (q_prev - mean q_prev), so
+    the polynomial's constant keeps the mean. Returns that part for every event, in output units.
+    """
+    charge = np.asarray(charge, dtype=float)
+    previous = np.asarray(previous, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if not charge.size == previous.size == output.size:
+        raise ValueError("charge, previous charge and output differ in length")
+    if charge.size < order + 3:
+        raise ValueError("too few events for the history fit")
+    if not np.all(np.isfinite(output)):
+        raise ValueError("output is not finite")
+    scale = np.max(np.abs(np.concatenate((charge, previous))))
+    if scale == 0 or np.ptp(previous) == 0:
+        raise ValueError("the history fit needs varied charges")
+    own = np.vander(charge / scale, order + 1, increasing=True)
+    design = np.column_stack((own, previous / scale))
+    coefficients, _, rank, _ = np.linalg.lstsq(design, output, rcond=None)
+    if rank < design.shape[1]:
+        raise ValueError("own and previous charge cannot be told apart")
+    return coefficients[-1] * (previous - previous.mean()) / scale
+
+
+def spread(time, value, instants):
+    """Largest minus smallest value of a waveform over the given instants."""
+    return float(np.ptp(sample_at(time, value, instants)))
 
 
 def worst(values, sense="max"):
@@ -105,6 +150,42 @@ def cds_noise_v2(freq, density, ts, points_per_period=32, dense_periods=400):
         tail_power = np.exp(np.interp(np.log(tail_freq), np.log(freq), log_power))
         total += np.trapezoid(2.0 * tail_power, tail_freq)
     return float(total)
+
+
+def band_power(freq, density):
+    """Integral of density squared over the grid, each step taken as a power law."""
+    freq = np.asarray(freq, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if freq.size < 2 or np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ValueError("noise needs a rising grid of positive frequencies")
+    if not np.all(np.isfinite(power)):
+        raise ValueError("noise density is not finite")
+    low, high = power[:-1], power[1:]
+    ratio = freq[1:] / freq[:-1]
+    total = 0.0
+    for f0, r, p0, p1 in zip(freq[:-1], ratio, low, high):
+        if p0 <= 0 or p1 <= 0:
+            total += 0.5 * (p0 + p1) * f0 * (r - 1)
+            continue
+        slope = np.log(p1 / p0) / np.log(r)
+        if abs(slope + 1) < 1e-9:
+            total += p0 * f0 * np.log(r)
+        else:
+            total += p0 * f0 / (slope + 1) * (r ** (slope + 1) - 1)
+    return float(total)
+
+
+def sampled_noise_v2(freq, density, ts, own_copy):
+    """Noise power of one source in OUTR - OUTS.
+
+    A source ahead of the hold capacitor is seen by both samples, ts apart, and gets the CDS
+    weight. A source of the signal half's own (its switch, dummy, follower and follower source)
+    is counted once for itself and once more for the matching, independent reset half, with a
+    flat weight of 2.
+    """
+    if own_copy:
+        return 2.0 * band_power(freq, density)
+    return cds_noise_v2(freq, density, ts)
 
 
 def enc_cds(freq, density, gain_v_per_electron, ts):
