@@ -1,54 +1,68 @@
-Bias start-up from a fast ramp, a slow ramp and a held zero-current state
+Bias start-up and channel ready time from a fast ramp, a slow ramp and a held zero-current state
 .include circuits/bias.spice
+.include circuits/charge_amplifier.spice
+.include circuits/second_stage.spice
+.include circuits/sample_hold.spice
 
-* Three copies of the bias run side by side in one transient under uic. Every
+* Three copies of the channel run side by side in one transient under uic. Every
 * node starts at 0 V, which is the rest state of the two ramp copies, and the
 * held copy gets its zero-current state from .ic with VDD already up.
+
+* CHANNEL WITH A SUPPLY SENSE PER BLOCK
+* The blocks and wire loads of circuits/channel.spice, each block on its own
+* supply pin and the IB_CSA line sensed. The phases hold the power-up reset.
+.subckt sensed_channel VDD VSS IN
+Vsense_bias VDD vdd_bias 0
+Vsense_csa VDD vdd_csa 0
+Vsense_stage2 VDD vdd_stage2 0
+Vsense_hold VDD vdd_hold 0
+Vsense_line ib_csa_in ib_csa 0
+Xbias vdd_bias VSS ib_csa ib_st2 ib_sh vref1 vref2 por bias
+Xcsa vdd_csa VSS IN vcsa vref1 VDD VDD ib_csa_in por charge_amplifier
+Xstage2 vdd_stage2 VSS vcsa v2 vref2 VDD ib_st2 por second_stage
+Xhold vdd_hold VSS v2 VDD VDD outr outs ib_sh sample_hold
+Coutr outr VSS 1p
+Couts outs VSS 1p
+Cw_vcsa vcsa VSS 5f          ; wire load, CSA to second stage
+Cw_v2 v2 VSS 5f              ; wire load, second stage to sample-and-hold
+Cw_vref1 vref1 VSS 10f       ; wire load, bias to CSA
+Cw_vref2 vref2 VSS 10f       ; wire load, bias to second stage
+Cw_ib_csa ib_csa VSS 10f     ; wire load
+Cw_ib_st2 ib_st2 VSS 10f     ; wire load
+Cw_ib_sh ib_sh VSS 10f       ; wire load
+.ends sensed_channel
 
 * SUPPLIES
 Vfast vdd_fast 0 PWL(0 0 1u {vdd})
 Vslow vdd_slow 0 PWL(0 0 1m {vdd})
 Vheld vdd_held 0 {vdd}
 
-* BIAS COPIES
-Xfast vdd_fast 0 ib_csa_fast ib_st2_fast ib_sh_fast vref1_fast vref2_fast por_fast bias
-Xslow vdd_slow 0 ib_csa_slow ib_st2_slow ib_sh_slow vref1_slow vref2_slow por_slow bias
-Xheld vdd_held 0 ib_csa_held ib_st2_held ib_sh_held vref1_held vref2_held por_held bias
-
-* LOADS
-* Each IB pin sees the diode-connected PMOS of its block, the gates mirrored
-* from it and the line. Each VREF sees a hold capacitor through a closed switch.
-.subckt bias_load VDD SENSE IB_CSA IB_ST2 IB_SH VREF1 VREF2
-XDCSA IB_CSA IB_CSA SENSE VDD sg13_lv_pmos w=20u l=1u ng=2
-XDST2 IB_ST2 IB_ST2 VDD VDD sg13_lv_pmos w=10u l=1u
-XDSH IB_SH IB_SH VDD VDD sg13_lv_pmos w=10u l=1u
-CCSA IB_CSA VDD 1p
-CST2 IB_ST2 VDD 0.5p
-CSH IB_SH VDD 0.5p
-CREF1 VREF1 0 1p
-CREF2 VREF2 0 1p
-.ends bias_load
-
-Vsense_fast vdd_fast sense_fast 0
-Vsense_slow vdd_slow sense_slow 0
-Vsense_held vdd_held sense_held 0
-Xload_fast vdd_fast sense_fast ib_csa_fast ib_st2_fast ib_sh_fast vref1_fast vref2_fast bias_load
-Xload_slow vdd_slow sense_slow ib_csa_slow ib_st2_slow ib_sh_slow vref1_slow vref2_slow bias_load
-Xload_held vdd_held sense_held ib_csa_held ib_st2_held ib_sh_held vref1_held vref2_held bias_load
+* CHANNEL COPIES
+Xfast vdd_fast 0 in_fast sensed_channel
+Xslow vdd_slow 0 in_slow sensed_channel
+Xheld vdd_held 0 in_held sensed_channel
+Cdet_fast in_fast 0 2p
+Cdet_slow in_slow 0 2p
+Cdet_held in_held 0 2p
 
 * ZERO-CURRENT STATE
-.ic v(xheld.pg)={vdd} v(xheld.ng)=0 v(xheld.nc)=0 v(xheld.nb)=0 v(xheld.su)=0
-+ v(vref1_held)=0 v(vref2_held)=0 v(ib_csa_held)={vdd} v(ib_st2_held)={vdd} v(ib_sh_held)={vdd}
+.ic v(xheld.xbias.pg)={vdd} v(xheld.xbias.ng)=0 v(xheld.xbias.nc)=0 v(xheld.xbias.nb)=0 v(xheld.xbias.su)=0
++ v(xheld.vref1)=0 v(xheld.vref2)=0 v(xheld.ib_csa)={vdd} v(xheld.ib_st2)={vdd} v(xheld.ib_sh)={vdd}
 
-.save i(vsense_fast) i(vsense_slow) i(vsense_held) v(vref1_fast) v(vref2_fast)
-+ v(vref1_slow) v(vref2_slow) v(vref1_held) v(vref2_held)
-+ v(vdd_fast) v(vdd_slow) v(vdd_held) v(por_fast) v(por_slow) v(por_held)
+.save v(vdd_fast) v(vdd_slow) v(vdd_held)
++ i(v.xfast.vsense_line) i(v.xslow.vsense_line) i(v.xheld.vsense_line)
++ i(v.xfast.vsense_bias) i(v.xfast.vsense_csa) i(v.xfast.vsense_stage2) i(v.xfast.vsense_hold)
++ i(v.xslow.vsense_bias) i(v.xslow.vsense_csa) i(v.xslow.vsense_stage2) i(v.xslow.vsense_hold)
++ i(v.xheld.vsense_bias) i(v.xheld.vsense_csa) i(v.xheld.vsense_stage2) i(v.xheld.vsense_hold)
++ v(xfast.vref1) v(xfast.vref2) v(xslow.vref1) v(xslow.vref2) v(xheld.vref1) v(xheld.vref2)
++ v(xfast.por) v(xslow.por) v(xheld.por)
 .tran 0.1u 1.02m 0 0.2u uic
 
 .control
 run
 let window = 20u
 let worst = 0
+let worst_ready = 0
 
 * VDD is valid at 95% of its ramp. Each window ends 20 us after VDD is valid,
 * except that the slow one ends 20 us after its ramp, so that its final values
@@ -61,41 +75,66 @@ foreach copy fast slow held
   let valid = valid_times[index]
   let finish = finish_times[index]
   let index = index + 1
+  let inside = time le finish
 
   * Final values are the means over the last 0.5 us of the window
   let tail = (time gt finish - 0.5u) * (time le finish)
-  let current_end = mean(i(vsense_$copy) * tail) / mean(tail)
-  let ref1_end = mean(v(vref1_$copy) * tail) / mean(tail)
-  let ref2_end = mean(v(vref2_$copy) * tail) / mean(tail)
+  let line_end = mean(i(v.x{$copy}.vsense_line) * tail) / mean(tail)
+  let bias_end = mean(i(v.x{$copy}.vsense_bias) * tail) / mean(tail)
+  let csa_end = mean(i(v.x{$copy}.vsense_csa) * tail) / mean(tail)
+  let stage2_end = mean(i(v.x{$copy}.vsense_stage2) * tail) / mean(tail)
+  let hold_end = mean(i(v.x{$copy}.vsense_hold) * tail) / mean(tail)
+  let ref1_end = mean(v(x{$copy}.vref1) * tail) / mean(tail)
+  let ref2_end = mean(v(x{$copy}.vref2) * tail) / mean(tail)
 
-  * Last time in the window at which any output is outside 2%
-  let inside = time le finish
-  let outside = (abs(i(vsense_$copy) / current_end - 1) gt 0.02) + (abs(v(vref1_$copy) / ref1_end - 1) gt 0.02) + (abs(v(vref2_$copy) / ref2_end - 1) gt 0.02)
+  * Bias start-up: last time at which the IB_CSA line or a reference is outside 2%
+  let outside = (abs(i(v.x{$copy}.vsense_line) / line_end - 1) gt 0.02) + (abs(v(x{$copy}.vref1) / ref1_end - 1) gt 0.02) + (abs(v(x{$copy}.vref2) / ref2_end - 1) gt 0.02)
   let last = vecmax(time * inside * (outside gt 0))
   let settle = last - valid
   if settle lt 0
     let settle = 0
   end
 
+  * Ready: last time at which any block supply current is outside 2%
+  let blocks = (abs(i(v.x{$copy}.vsense_bias) / bias_end - 1) gt 0.02) + (abs(i(v.x{$copy}.vsense_csa) / csa_end - 1) gt 0.02) + (abs(i(v.x{$copy}.vsense_stage2) / stage2_end - 1) gt 0.02) + (abs(i(v.x{$copy}.vsense_hold) / hold_end - 1) gt 0.02)
+  let last_ready = vecmax(time * inside * ((outside + blocks) gt 0))
+  let ready = last_ready - valid
+  if ready lt 0
+    let ready = 0
+  end
+
   * A copy that never starts prints the window length
-  if current_end lt 2u
+  if line_end lt 2u
     let settle = window
+    let ready = window
   end
 
   let settle_us = settle * 1e6
+  let ready_us = ready * 1e6
 
   * POR falls once, after the bias has started
-  let por_high = (v(por_$copy) gt 0.5 * v(vdd_$copy)) * inside
+  let por_high = (v(x{$copy}.por) gt 0.5 * v(vdd_$copy)) * inside
   let por_us = (vecmax(time * por_high) - valid) * 1e6
+  let bias_ua = bias_end * 1e6
+  let csa_ua = csa_end * 1e6
+  let stage2_ua = stage2_end * 1e6
+  let hold_ua = hold_end * 1e6
   echo "por_us_$copy = $&por_us"
-  let current_ua = current_end * 1e6
   echo "startup_us_$copy = $&settle_us"
-  echo "ib_csa_ua_$copy = $&current_ua"
+  echo "ready_us_$copy = $&ready_us"
+  echo "supply_bias_ua_$copy = $&bias_ua"
+  echo "supply_csa_ua_$copy = $&csa_ua"
+  echo "supply_stage2_ua_$copy = $&stage2_ua"
+  echo "supply_hold_ua_$copy = $&hold_ua"
   if settle_us gt worst
     let worst = settle_us
+  end
+  if ready_us gt worst_ready
+    let worst_ready = ready_us
   end
 end
 
 echo "startup_us = $&worst"
+echo "ready_us = $&worst_ready"
 .endc
 .end

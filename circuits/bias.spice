@@ -61,7 +61,7 @@ XC2 VREF2 VSS cap_cmim w=50u l=50u                    ; 3.8 pF against the hold 
 * POR stays high until the ramp crosses the first inverter, about 5 us later.
 * The blocks hold the fast-charge switches of their bias filters closed with it.
 XMPOR DPOR PG VDD VDD sg13_lv_pmos w=0.5u l=4u        ; about 60 nA
-XCPOR DPOR VSS cap_cmim w=21.5u l=21.5u               ; 0.7 pF, POR falls 2.3 to 7.6 us after VDD
+XCPOR DPOR VSS cap_cmim w=20u l=20u                   ; 0.6 pF, POR falls 2.1 to 6.6 us after VDD
 XIA1P PORA DPOR VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XIA1N PORA DPOR VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 XIA2P PORB PORA VDD VDD sg13_lv_pmos w=0.5u l=0.13u

@@ -4,19 +4,42 @@
 * BIAS
 * PMOS mirror unit: 5 um by 1 um at 2.5 uA, gm/ID 14 (gmid_pmos.csv, L=1).
 XMPB IBIAS IBIAS VDD VDD sg13_lv_pmos w=20u l=1u ng=4       ; 10 uA, four units
-XMPT TAIL IBIAS VDD VDD sg13_lv_pmos w=345u l=1u ng=69      ; 172 uA, vdsat 0.14 V, 0.23 V across it at ss_cold
-XMPL1 NBIAS IBIAS VDD VDD sg13_lv_pmos w=10u l=1u ng=2      ; 5 uA
-XMPL2 NCAS IBIAS VDD VDD sg13_lv_pmos w=10u l=1u ng=2       ; 5 uA
+XMPT TAIL PBIAS VDD VDD sg13_lv_pmos w=430u l=1u ng=86      ; 215 uA
+XMPL2 NCAS PBIAS VDD VDD sg13_lv_pmos w=10u l=1u ng=2       ; 5 uA
 
-* The cascode branch current is the small difference between a sink and a pair
-* device, so the sink diode is held at the fold-node Vds by a cascode replica.
-XMNBC NBIAS NCAS NBD VSS sg13_lv_nmos w=4u l=1u             ; cascode density
-XMNB NBD NBIAS VSS VSS sg13_lv_nmos w=3.2u l=4u             ; sink unit, 5 uA, gm/ID 9
-XMNA NCAS NCAS NRES VSS sg13_lv_nmos w=4u l=1u              ; cascode density
-XRN NRES VSS VSS rppd w=0.5u l=110u                         ; 57 kohm, fold nodes near 0.28 V
-XMNL3 PCAS NBIAS VSS VSS sg13_lv_nmos w=3.2u l=4u           ; sink unit
-XMPA PCAS PCAS PRES VDD sg13_lv_pmos w=4u l=0.5u            ; top cascode density
-XRP VDD PRES VSS rppd w=0.5u l=88u                          ; 46 kohm, top mirror Vsd near 0.23 V
+* The sink reference must track the tail, because the cascode branch current
+* is the small difference between a sink and a pair device. XMPLC copies the
+* pair's Vsg from VREF1, so XMPL1 sits at the Vds of XMPT.
+XMPL1 NT PBIAS VDD VDD sg13_lv_pmos w=10u l=1u ng=2         ; 5 uA
+XMPLC NBIAS VREF1 NT VDD sg13_lv_pmos w=16u l=0.5u ng=2     ; pair density
+
+* BIAS FILTER
+* The tail mirrors IBIAS 21.5 times, so its gate line is filtered near 40 kHz
+* with the gate capacitance of XMPT and XCF. XSF shorts the resistor while POR
+* is high, so the line follows the bias start-up.
+XRF IBIAS PBIAS VSS rppd w=0.5u l=1077u                     ; 560 kohm, folded in layout
+XCF PBIAS VDD cap_cmim w=52u l=52u                          ; 4 pF
+XSF IBIAS PORB PBIAS VDD sg13_lv_pmos w=0.5u l=0.5u
+XIPP PORB POR VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XIPN PORB POR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* SINK BIAS
+* Sink unit: 3.2 um by 2 um at 5 uA over 18 kohm. The sink diode is held at
+* the fold-node Vds by a cascode replica and has its own unit resistor.
+XMNBC NBIAS NCAS NBD VSS sg13_lv_nmos w=32u l=1u ng=4      ; weak inversion, room at ff_hot
+XMNB NBD NBIAS NBS VSS sg13_lv_nmos w=3.2u l=2u             ; sink unit
+XRNB NBS VSS VSS rppd w=2u l=138u                           ; unit resistor, 90 mV
+XMNA NCAS NCAS NRES VSS sg13_lv_nmos w=16u l=1u ng=2       ; cascode density
+XRN NRES VSS VSS rppd w=0.5u l=118u                         ; 62 kohm, fold nodes near 0.31 V
+XMNL3 PCAS NBIAS NLS VSS sg13_lv_nmos w=3.2u l=2u           ; sink unit
+XRL3 NLS VSS VSS rppd w=2u l=138u                           ; unit resistor
+
+* TOP CASCODE BIAS
+* PR copies the top mirror gate, and PCAS sits one resistor drop below it. The
+* top mirror then keeps that drop across its drain at every corner.
+XRPR VDD PRS VSS rppd w=1u l=56u                            ; 15 kohm, top mirror resistor times 1.5
+XMPR PR PR PRS VDD sg13_lv_pmos w=20u l=1u ng=5             ; top mirror density
+XRPD PR PCAS VSS rppd w=0.5u l=58u                          ; 30 kohm, 150 mV
 
 * INPUT PAIR
 * The pair runs at gm/ID 20 (gmid_pmos.csv, L=0.5). With 1/f and gate current
@@ -26,28 +49,34 @@ XMP1 FOLD1 IN TAIL TAIL sg13_lv_pmos w=280u l=0.5u ng=35    ; see above
 XMP2 FOLD2 REFG TAIL TAIL sg13_lv_pmos w=280u l=0.5u ng=35  ; matches XMP1
 
 * FOLDED CASCODE
-* The output stage lets the fold nodes sit near 0.28 V, so the sinks run at a
-* low gm/ID and add little noise. L=4 keeps their 1/f noise down.
-XMN1 FOLD1 NBIAS VSS VSS sg13_lv_nmos w=60.8u l=4u ng=19    ; 97 uA, vdsat 0.21 V (gmid_nmos.csv, L=2, gm/ID 9)
-XMN2 FOLD2 NBIAS VSS VSS sg13_lv_nmos w=60.8u l=4u ng=19    ; matches XMN1
-XMC1 MIRROR NCAS FOLD1 VSS sg13_lv_nmos w=6u l=1u           ; 11 uA
-XMC2 OUT1 NCAS FOLD2 VSS sg13_lv_nmos w=6u l=1u
-XMPC1 MIRROR PCAS TOP1 VDD sg13_lv_pmos w=6u l=0.5u         ; 11 uA
-XMPC2 OUT1 PCAS TOP2 VDD sg13_lv_pmos w=6u l=0.5u
+* Each sink is 23 units over a 780 ohm source resistor, one unit more than half
+* the tail, so the cascode branches carry 7.5 uA at tt. The 90 mV across the
+* resistor is the room left at ss_cold; it cuts the 1/f noise of the sinks
+* about fourfold but their white noise only a little.
+XMN1 FOLD1 NBIAS S1 VSS sg13_lv_nmos w=73.6u l=2u ng=23     ; 115 uA
+XMN2 FOLD2 NBIAS S2 VSS sg13_lv_nmos w=73.6u l=2u ng=23     ; matches XMN1
+XRS1 S1 VSS VSS rppd w=8u l=23.4u                           ; 780 ohm, one unit resistor over 23
+XRS2 S2 VSS VSS rppd w=8u l=23.4u
+XMC1 MIRROR NCAS FOLD1 VSS sg13_lv_nmos w=24u l=1u ng=4     ; 7.5 uA
+XMC2 OUT1 NCAS FOLD2 VSS sg13_lv_nmos w=24u l=1u ng=4
+XMPC1 MIRROR PCAS TOP1 VDD sg13_lv_pmos w=24u l=0.5u ng=4   ; 7.5 uA
+XMPC2 OUT1 PCAS TOP2 VDD sg13_lv_pmos w=24u l=0.5u ng=4
 
-* The mirror input sits one Vsg of XMPM below VDD and OUT1 one Vsg of XMO below
-* VDD. At 1.08 V and 85 C the first must clear the fold node and XMC1, and at
-* 1.32 V the second must still leave XMPM2 and XMPC2 saturated. That sets XMPM
-* at gm/ID 10 and XMO at a low gm/ID.
-XMPM1 TOP1 MIRROR VDD VDD sg13_lv_pmos w=12u l=1u ng=2      ; gm/ID 10, see above
-XMPM2 TOP2 MIRROR VDD VDD sg13_lv_pmos w=12u l=1u ng=2
+* TOP MIRROR
+* Wide devices in weak inversion over 10 kohm. The resistors take 75 mV and the
+* low Vsg of the wide PMOS gives most of it back to the fold side.
+XMPM1 TOP1 MIRROR SM1 VDD sg13_lv_pmos w=32u l=1u ng=8
+XMPM2 TOP2 MIRROR SM2 VDD sg13_lv_pmos w=32u l=1u ng=8
+XRM1 VDD SM1 VSS rppd w=1u l=37.5u                          ; 10 kohm
+XRM2 VDD SM2 VSS rppd w=1u l=37.5u
 
 * OUTPUT STAGE
-XMO VOUT OUT1 VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6        ; 31 uA, see above
-XMON VOUT NBIAS VSS VSS sg13_lv_nmos w=19.2u l=4u ng=6      ; six sink units
+XMO VOUT OUT1 VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6        ; 30 uA
+XMON VOUT NBIAS SO VSS sg13_lv_nmos w=19.2u l=2u ng=6       ; six sink units
+XRSO SO VSS VSS rppd w=8u l=89.6u                           ; 3 kohm, one unit resistor over six
 
 * COMPENSATION
-XRZ OUT1 ZERO VSS rppd w=1u l=20u                           ; 5.3 kohm, Miller zero in the left half plane
+XRZ OUT1 ZERO VSS rppd w=1u l=24u                           ; 6.3 kohm, Miller zero in the left half plane
 XCCH ZERO VOUT cap_cmim w=33.61u l=33.61u                   ; 1.7 pF, high range crosses near 3 MHz
 XCCX ZERO COMPX cap_cmim w=36.46u l=36.46u                  ; 2 pF more in the low range and in reset
 XSCR COMPX RANGEB VOUT VSS sg13_lv_nmos w=10u l=0.5u ng=2
@@ -58,28 +87,35 @@ XSCS COMPX RSTLATE VOUT VSS sg13_lv_nmos w=10u l=0.5u ng=2
 * same share of Cf in both ranges. Each strip is 103 fF, not 100 fF, which puts
 * the channel gain midway between its ss_hot (wcs) and ff_hot (bcs) values.
 XCFH IN VOUT cap_cmim w=1.14u l=57.66u                      ; Cf_hi
-XCFL1 LOWCAP VOUT cap_cmim w=1.14u l=57.66u
-XCFL2 LOWCAP VOUT cap_cmim w=1.14u l=57.66u
-XCFL3 LOWCAP VOUT cap_cmim w=1.14u l=57.66u
-XCFL4 LOWCAP VOUT cap_cmim w=1.14u l=57.66u
-XCFL5 LOWCAP VOUT cap_cmim w=1.14u l=57.66u
-XCFL6 LOWCAP VOUT cap_cmim w=1.14u l=57.66u
-XCFL7 LOWCAP VOUT cap_cmim w=1.14u l=57.66u
-XCFL8 LOWCAP VOUT cap_cmim w=1.14u l=57.66u
-XCFL9 LOWCAP VOUT cap_cmim w=1.14u l=57.66u
+XCFL1 IN LOWCAP cap_cmim w=1.14u l=57.66u
+XCFL2 IN LOWCAP cap_cmim w=1.14u l=57.66u
+XCFL3 IN LOWCAP cap_cmim w=1.14u l=57.66u
+XCFL4 IN LOWCAP cap_cmim w=1.14u l=57.66u
+XCFL5 IN LOWCAP cap_cmim w=1.14u l=57.66u
+XCFL6 IN LOWCAP cap_cmim w=1.14u l=57.66u
+XCFL7 IN LOWCAP cap_cmim w=1.14u l=57.66u
+XCFL8 IN LOWCAP cap_cmim w=1.14u l=57.66u
+XCFL9 IN LOWCAP cap_cmim w=1.14u l=57.66u
 
-* SWITCHES
+* RANGE SWITCHES
+* The range switches sit between the low-range strips and VOUT, so their gate
+* currents flow into driven nodes and none reaches IN. The CMOS pair stays under
+* 2 kohm from the reset level to beyond a 3x overload at ss_cold.
+XSRANGE LOWCAP RANGEB VOUT VSS sg13_lv_nmos w=16u l=0.5u ng=4
+XSRANGEP LOWCAP RANGE VOUT VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XSRR LOWCAP RST VOUT VSS sg13_lv_nmos w=1.5u l=0.5u         ; range capacitor in reset, 3.1 kohm at ss_cold
+
+* RESET SWITCHES
 * The reset switch is weak on purpose. With 1 pF of feedback in reset its
 * resistance puts a lag in the loop at 1 to 6 MHz, well under the 12 to 16 MHz
 * crossing, and the reset still settles with a time constant under 55 ns.
-* XCINJ returns the charge that XSRST and XSRR leave on IN when they open. A
-* MOS dummy would do the same but draws tens of pA of gate current from IN.
+* XCINJ returns the charge that XSRST leaves on IN when it opens, and the share
+* of the XSRR charge that reaches IN through the strips. A MOS dummy would do
+* the same but draws tens of pA of gate current from IN.
 * REFG with XCHOLD and Cgg has about the capacitance of IN with the detector,
 * so the pair's gate current moves both gates alike and the output hardly
 * drifts between the two samples.
 XSRST VOUT RST IN VSS sg13_lv_nmos w=0.3u l=1.5u            ; 38 kohm at ss_cold, see above
-XSRANGE LOWCAP RANGEB IN VSS sg13_lv_nmos w=4u l=0.5u       ; 1.1 kohm at ss_cold (switch_ron.csv, W=4)
-XSRR LOWCAP RST IN VSS sg13_lv_nmos w=1.5u l=0.5u           ; 3.1 kohm at ss_cold
 XCINJ RSTB IN cap_cmim w=1.14u l=1.6u                       ; 2.9 fF, see above
 XSREF VREF1 RST REFG VSS sg13_lv_nmos w=0.5u l=0.5u         ; 10 kohm at ss_cold
 XCHOLD REFG VSS cap_cmim w=38.24u l=38.24u                  ; 2.2 pF, see above
@@ -105,4 +141,5 @@ CWTAIL TAIL VSS 20f                                         ; wire load
 CWREFG REFG VSS 10f                                         ; wire load
 CWLOW LOWCAP VSS 10f                                        ; wire load
 CWCX COMPX VSS 20f                                          ; wire load
+CWPB PBIAS VSS 20f                                          ; wire load
 .ends charge_amplifier

@@ -24,6 +24,10 @@ Bias
 - **Outputs too slow on a 1 ms supply ramp.** Every output must be within 2% once VDD is within
   5% of its final value, which a VDD/3 divider for VREF1 and a 0.32 V/V share for VREF2 break.
   Fix: VDD shares held to 8% (VREF1) and 18% (VREF2).
+- **Channel ready time of 10.1 us at ss_cold.** The blocks settle about 2.3 us after POR
+  falls, and POR fell 7.8 us after VDD was valid. Fix: the POR capacitor cut from 0.7 pF to
+  0.6 pF, so POR falls 2.2 to 6.8 us after VDD and the ready time is 5.5 to 8.8 us
+  (startup bench, held supply, ff_hot and ss_cold).
 
 Charge amplifier
 ----------------
@@ -55,6 +59,31 @@ Charge amplifier
   tied to the node its reset switch ties it to, and the inductor paths close while the channel
   is still in reset.
 - **Measure lines read as figures.** Fix: vector arithmetic in place of ``meas``.
+- **Low-range pedestal from the range switch (F4).** The NMOS range switch on the IN side fed
+  1.19 nA of gate current into IN at ff_hot. Fix: the low-range strips are wired to IN, and a
+  CMOS range switch (16 um NMOS, 16 um PMOS) and the small reset-time switch sit between the
+  strips and VOUT, where every gate current flows into a driven node. Only the reset switch
+  is left on IN.
+- **Top mirror, sinks and cascodes out of saturation after degeneration.** The first
+  degenerated version left the top mirror 53 mV below saturation at ss_cold, the PMOS
+  cascodes 40 mV below at ff_hot, and the cascode branch current swung from 4.8 to 16.9 uA,
+  because the tail and the sink reference had different Vds. Fix: the sink reference PMOS is
+  cascoded by a pair-density device whose gate is VREF1, so its Vds equals the tail's; the
+  top cascode gate is taken one resistor drop below a replica of the top mirror gate; the
+  sinks are wider at L = 2 um.
+- **Sink-gate filter without convergence (withdrawn).** An RC filter on the sink gate line,
+  with or without a fast-charge switch, cut the sink reference noise from 68 to 21 e- at
+  ss_hot, but the DC operating point of the loop and enc benches then failed at ss_cold
+  (timestep too small, every node NaN), with every option tried. The filter was removed, and
+  the sink reference noise is still open (below).
+- **Reset-configuration margin of 55.0 degrees at ff_hot.** The wider top mirror lowered the
+  mirror pole. Fix: Miller zero resistor from 5.3 to 6.3 kohm (65.3 degrees).
+- **CSA noise above its budget (open).** At the V2 noise point the sinks with their
+  resistors give 79 to 89 e- (budget 50), the top mirror 35 to 47 e- (35), the other CSA
+  devices 66 to 105 e- (30) and the bias 58 to 70 e- (20). The sink resistors drop only
+  90 mV, which is the room left at ss_cold, so they make nearly as much noise as the devices
+  they degenerate. The sink reference XMPL1 reaches the output through the top mirror pole
+  (21 to 69 e-).
 
 Second stage and sample-and-hold
 --------------------------------
