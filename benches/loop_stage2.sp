@@ -4,12 +4,12 @@ Second stage loop gain, signal phase, signal hold tracking
 .include circuits/second_stage.spice
 .include circuits/sample_hold.spice
 
-* The loop closes inside second_stage (output, C2, X, input pair), so it cannot
+* The loop closes inside second_stage (NOUT, C2, X, input pair), so it cannot
 * be cut at a pin. The bench opens it at X instead: a copy of C2 driven from
-* X - V2 + vinj cancels the charge that C2 carries from V2 and puts vinj in its
-* place, and the return ratio is -V2/vinj. The copy must keep the geometry of
-* C2. The large inductors give X and the held reference (VR) their reset
-* levels at DC and are open in AC.
+* X - NOUT + vinj cancels the charge that C2 carries from NOUT and puts vinj in
+* its place, and the return ratio is -NOUT/vinj. The copy must keep the
+* geometry of C2. The large inductors give X and the held reference (VR) their
+* reset levels at DC and are open in AC.
 * The charge amplifier is held in reset, because its floating input leaves the
 * operating point without a solution otherwise. Its output impedance is far
 * below that of Cc at the crossing in either phase.
@@ -39,7 +39,7 @@ Coutr outr 0 1p
 Couts outs 0 1p
 
 * DC LEVELS OF THE HELD NODES
-Lx xstage2.x v2 1e12
+Lx xstage2.x xstage2.nout 1e12
 Lvr xstage2.vr vref2 1e12
 
 * LOOP OPENING AT X
@@ -47,7 +47,7 @@ XCR1 xstage2.x replica cap_cmim w=1.14u l=27.08u
 XCR2 xstage2.x replica cap_cmim w=1.14u l=27.08u
 XCR3 xstage2.x replica cap_cmim w=1.14u l=27.08u
 XCR4 xstage2.x replica cap_cmim w=1.14u l=27.08u
-Ereplica replica 0 vol='v(xstage2.x) - v(v2) + v(inj)'
+Ereplica replica 0 vol='v(xstage2.x) - v(xstage2.nout) + v(inj)'
 Vinj inj 0 dc 0 ac 1
 
 .control
@@ -63,7 +63,7 @@ if abs(offset_mv) gt 50
 end
 
 ac dec 40 1k 1g
-let loop = -v(v2) / v(inj)
+let loop = -v(xstage2.nout) / v(inj)
 let gain = mag(loop)
 let phase = cph(loop) * 180 / pi
 let n = length(gain)

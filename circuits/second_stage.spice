@@ -2,67 +2,100 @@
 .subckt second_stage VDD VSS VIN V2 VREF2 RST2 IBIAS POR
 
 * BIAS
-* Each cascode gate sits one resistor drop from a diode of the same density as
-* the device it protects. The drop is a fixed number of thermal voltages because
-* the pin current comes from the constant-gm bias on the same rppd.
-XMPB IBIAS IBIAS VDD VDD sg13_lv_pmos w=8u l=4u ng=5          ; 5 uA pin diode, gm/ID 8 (gmid_pmos.csv, L=2)
-XMPM NCN IBIAS VDD VDD sg13_lv_pmos w=8u l=4u ng=5            ; 5 uA to the NMOS diode
-XRN NCN NBN VSS rppd w=0.5u l=52u                             ; 27 kohm, NCN 0.13 V above NBN
+* PMOS unit: a 2.5 um by 4 um finger at 2.5 uA, gm/ID near 6 (gmid_pmos.csv).
+* Every source that is on in the signal phase takes its gate from NPG, the pin
+* diode filtered at about 40 kHz. POR shorts the filter resistor at power-up.
+XMPB IBIAS IBIAS VDD VDD sg13_lv_pmos w=5u l=4u ng=2          ; 5 uA pin diode
+XRF IBIAS NPG VSS rppd w=0.5u l=385u                          ; 200 kohm, folded in layout
+XCF VDD NPG VDD VDD sg13_lv_pmos w=220u l=10u ng=11           ; about 20 pF of gate
+XSF IBIAS POR NPG VSS sg13_lv_nmos w=2u l=0.13u               ; fast charge
+XMPM NBN NPG VDD VDD sg13_lv_pmos w=5u l=4u ng=2              ; 5 uA to the NMOS diode
 XMND NBN NBN VSS VSS sg13_lv_nmos w=10u l=2u ng=5             ; tail unit, gm/ID 18
 XMNS NCP NBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4              ; 4 uA for the PMOS cascode bias
-XRP NDP NCP VSS rppd w=0.5u l=62u                             ; 32 kohm, NCP 0.14 V below NDP
-XMPD NDP NDP VDD VDD sg13_lv_pmos w=6.4u l=4u ng=4            ; XMPB density
+XRP NDP NCP VSS rppd w=0.5u l=96u                             ; 50 kohm, NCP 0.2 V below NDP
+XMPD NDP NDP VDD VDD sg13_lv_pmos w=8u l=8u ng=2              ; folding source density
+
+* XCM returns to the cascode source, so any noise on NCP reaches the output
+* through it. XCP keeps that noise out of the CDS band.
+XCP VDD NCP VDD VDD sg13_lv_pmos w=100u l=10u ng=10           ; about 9 pF of gate
 
 * INPUT PAIR
-* The source resistors halve the transconductance. That halves the Miller
-* capacitor for the same pole, which doubles the slew rate the reset needs.
-XM1 NFL X NS1 VSS sg13_lv_nmos w=10u l=1u ng=2                ; 4 uA, gm/ID 23 (gmid_nmos.csv, L=1)
-XM2 NFO VR NS2 VSS sg13_lv_nmos w=10u l=1u ng=2               ; matches XM1
-XRS1 NS1 NTAIL VSS rppd w=0.5u l=19u                          ; 10 kohm
-XRS2 NS2 NTAIL VSS rppd w=0.5u l=19u
-XMT NTAIL NBN VSS VSS sg13_lv_nmos w=16u l=2u ng=8            ; 8 uA
+XM1 NFL X NTAIL VSS sg13_lv_nmos w=24u l=1.5u ng=4            ; 10 uA, gm/ID 20 (gmid_nmos.csv)
+XM2 NFO VR NTAIL VSS sg13_lv_nmos w=24u l=1.5u ng=4           ; matches XM1
+XMT NTAIL NBN VSS VSS sg13_lv_nmos w=40u l=2u ng=20           ; 20 uA, four units
 
 * FOLDED CASCODE
 * The folding sources carry more than the whole tail, so a fold node never
-* collapses while the pair is steered and the input gates keep their charge.
-XMP1 NFL IBIAS VDD VDD sg13_lv_pmos w=16u l=4u ng=10          ; 10 uA
-XMP2 NFO IBIAS VDD VDD sg13_lv_pmos w=16u l=4u ng=10
-XMPC1 NML NCP NFL VDD sg13_lv_pmos w=16u l=1u ng=4            ; weak inversion, vdsat 0.14 V
-XMPC2 N1 NCP NFO VDD sg13_lv_pmos w=16u l=1u ng=4
-XMNC1 NML NCN NSL VSS sg13_lv_nmos w=24u l=2u ng=4            ; weak inversion, vdsat 0.12 V
-XMNC2 N1 NCN NSO VSS sg13_lv_nmos w=24u l=2u ng=4
-XMN1 NSL NML VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2            ; short channel for a higher Vgs on NML
-XMN2 NSO NML VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+* collapses while the pair is steered.
+XMP1 NFL NPG VDD VDD sg13_lv_pmos w=45u l=8u ng=9             ; 22.5 uA, long against 1/f noise
+XMP2 NFO NPG VDD VDD sg13_lv_pmos w=45u l=8u ng=9
+XMPC1 NML NCP NFL VDD sg13_lv_pmos w=32u l=1u ng=8            ; weak inversion, low Vsg
+XMPC2 N1 NCP NFO VDD sg13_lv_pmos w=32u l=1u ng=8
+XMN1 NML NML VSS VSS sg13_lv_nmos w=12u l=6u ng=2             ; 12.5 uA, long against 1/f noise
+XMN2 N1 NML VSS VSS sg13_lv_nmos w=12u l=6u ng=2
 
 * OUTPUT STAGE
-* The common-source stage lets V2 reach 0.11 V at -20 C and 0.19 V at 85 C with
-* an open-loop gain above 1000. XCM returns through the cascode source (NSO),
-* which leaves no right-half-plane zero and no slow pole-zero doublet.
-XM6 V2 N1 VSS VSS sg13_lv_nmos w=1.5u l=1u                    ; Vgs 0.33 V or more keeps the NMOS stack under N1 saturated
-XM7 V2 IBIAS VDD VDD sg13_lv_pmos w=9.6u l=4u ng=6            ; 6 uA
-XCM NSO V2 cap_cmim w=32.5u l=32.5u                           ; 1.59 pF, closed-loop pole 112 ns at tt
+* XM7 must source the slew current of XCM and XCL, so it carries more than
+* the tail. XCM returns through the cascode source (NFO), which leaves no
+* right-half-plane zero.
+XM6 NOUT N1 VSS VSS sg13_lv_nmos w=8u l=1u ng=4               ; 30 uA, vdsat under 0.2 V
+XM7 NOUT NPG VDD VDD sg13_lv_pmos w=30u l=4u ng=12            ; 30 uA
+XCM NFO NOUT cap_cmim w=60u l=60u                             ; 5.4 pF, closed-loop pole near 110 ns at tt
+
+* OUTPUT FILTER
+* The loop through XCM and the cascode peaks near 100 MHz, and the noise of the
+* first stage comes out at NOUT in that band. V2 takes NOUT through a low-pass
+* near 25 MHz outside the loop, which settles in a few ns. The series element
+* is a transmission gate, not rppd, because an rppd here stalls the first time
+* steps of the enc bench transient.
+XRON NOUT VDD V2 VSS sg13_lv_nmos w=4u l=0.5u                 ; with XROP about 1.5 kohm
+XROP NOUT VSS V2 VDD sg13_lv_pmos w=8u l=0.5u
+XCL V2 VSS cap_cmim w=51.6u l=51.6u                           ; 4 pF
+
+* OVERLOAD CLAMP
+* With NOUT at the bottom rail the loop saturates, and N1 would rise to the top
+* rail and take NFO and the charge of XCM with it. XKC holds N1 one Vsg above
+* NOUT, so the reset slew starts at once. It is off in normal operation.
+XKC VSS NOUT N1 VDD sg13_lv_pmos w=4u l=0.5u
+
+* RESET BOOST
+* While RST2 is high the tail carries twice its current and each folding source
+* half the extra, so the cascodes keep their current and NFO keeps its level
+* when the boost turns off. The boost devices have bias nodes of their own,
+* because their switched sources kick the gates and NBN, NCP and NPG recover
+* only in microseconds.
+XMPX NBT IBIAS VDD VDD sg13_lv_pmos w=2.5u l=4u                ; 2.5 uA
+XMNDX NBT NBT VSS VSS sg13_lv_nmos w=4u l=2u ng=2              ; tail unit density
+XMNX NBX NBT VSS VSS sg13_lv_nmos w=4u l=2u ng=2               ; 2.5 uA
+XMPBX NBX NBX VDD VDD sg13_lv_pmos w=2.5u l=4u                 ; folding boost unit
+XSX1 NX1 RST2B VDD VDD sg13_lv_pmos w=6u l=0.13u              ; enable
+XSX2 NX2 RST2B VDD VDD sg13_lv_pmos w=6u l=0.13u
+XMX1 NFL NBX NX1 VDD sg13_lv_pmos w=10u l=4u ng=4             ; 10 uA
+XMX2 NFO NBX NX2 VDD sg13_lv_pmos w=10u l=4u ng=4
+XSTX NTX RST2 VSS VSS sg13_lv_nmos w=4u l=0.13u               ; enable
+XMTX NTAIL NBT NTX VSS sg13_lv_nmos w=40u l=2u ng=20          ; 20 uA
 
 * FEEDBACK NETWORK
 XCC VIN X cap_cmim w=16.28u l=16.28u                          ; Cc 400 fF, compact square
-XC2A X V2 cap_cmim w=1.14u l=27.08u                           ; C2 in four strips, Cc/C2 = 2.06
-XC2B X V2 cap_cmim w=1.14u l=27.08u
-XC2C X V2 cap_cmim w=1.14u l=27.08u
-XC2D X V2 cap_cmim w=1.14u l=27.08u
+XC2A X NOUT cap_cmim w=1.14u l=27.08u                         ; C2 in four strips, Cc/C2 = 2.06
+XC2B X NOUT cap_cmim w=1.14u l=27.08u
+XC2C X NOUT cap_cmim w=1.14u l=27.08u
+XC2D X NOUT cap_cmim w=1.14u l=27.08u
 
 * RESET SWITCH
-* X sits at VREF2, up to 0.63 V, where the NMOS alone is too slow at ss, so a
+* X sits at VREF2, up to 0.65 V, where the NMOS alone is too slow at ss, so a
 * PMOS is added. Each device has a half-size dummy on X, clocked by the complement.
-XSR X RST2 V2 VSS sg13_lv_nmos w=1u l=0.5u
-XSRP X RST2B V2 VDD sg13_lv_pmos w=1u l=0.5u
+XSR X RST2 NOUT VSS sg13_lv_nmos w=1u l=0.5u
+XSRP X RST2B NOUT VDD sg13_lv_pmos w=1u l=0.5u
 XDR X RST2B X VSS sg13_lv_nmos w=0.5u l=0.5u
 XDRP X RST2 X VDD sg13_lv_pmos w=0.5u l=0.5u
-XIP RST2B RST2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XIN RST2B RST2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XIP RST2B RST2 VDD VDD sg13_lv_pmos w=4u l=0.13u              ; drives the boost switches too
+XIN RST2B RST2 VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * HELD REFERENCE
 * VREF2 is sampled with RST2 onto a copy of the X capacitance through a copy of
 * the reset switch. Its noise is then frozen for CDS, and the two release steps
-* cancel at V2.
+* cancel at the output.
 XSV VREF2 RST2 VR VSS sg13_lv_nmos w=1u l=0.5u
 XSVP VREF2 RST2B VR VDD sg13_lv_pmos w=1u l=0.5u
 XDV VR RST2B VR VSS sg13_lv_nmos w=0.5u l=0.5u
@@ -76,15 +109,20 @@ XCRE VR VSS cap_cmim w=1.14u l=27.08u
 * WIRE LOADS
 CWX X VSS 3f                                                  ; wire load
 CWVR VR VSS 3f                                                ; wire load
-CWV2 V2 VSS 20f                                               ; wire load
+CWNOUT NOUT VSS 10f                                           ; wire load
+CWV2 V2 VSS 10f                                               ; wire load
 CWN1 N1 VSS 5f                                                ; wire load
-CWNSO NSO VSS 5f                                              ; wire load
 CWNFL NFL VSS 5f                                              ; wire load
 CWNFO NFO VSS 5f                                              ; wire load
 CWNML NML VSS 5f                                              ; wire load
 CWNT NTAIL VSS 3f                                             ; wire load
 CWNBN NBN VSS 10f                                             ; wire load
-CWNCN NCN VSS 10f                                             ; wire load
+CWNPG NPG VSS 10f                                             ; wire load
 CWNCP NCP VSS 10f                                             ; wire load
-CWR RST2B VSS 3f                                              ; wire load
+CWNX1 NX1 VSS 5f                                              ; wire load
+CWNX2 NX2 VSS 5f                                              ; wire load
+CWNTX NTX VSS 5f                                              ; wire load
+CWNBT NBT VSS 5f                                              ; wire load
+CWNBX NBX VSS 5f                                              ; wire load
+CWR RST2B VSS 5f                                              ; wire load
 .ends second_stage

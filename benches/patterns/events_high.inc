@@ -77,79 +77,79 @@ Vrst rst_drive 0 PWL(
 + 233602.000n {vdd} 233750.000n {vdd} 233752.000n {0} )
 Rrst rst_drive rst 200
 Vrst2 rst2_drive 0 PWL(
-+ 0.000n {vdd} 8300.000n {vdd} 8302.000n {0} 9962.000n {0} 9964.000n {vdd} 10300.000n {vdd}
-+ 10302.000n {0} 11962.000n {0} 11964.000n {vdd} 12300.000n {vdd} 12302.000n {0} 13962.000n {0}
-+ 13964.000n {vdd} 14300.000n {vdd} 14302.000n {0} 15962.000n {0} 15964.000n {vdd} 16300.000n {vdd}
-+ 16302.000n {0} 17962.000n {0} 17964.000n {vdd} 18300.000n {vdd} 18302.000n {0} 19962.000n {0}
-+ 19964.000n {vdd} 20300.000n {vdd} 20302.000n {0} 21962.000n {0} 21964.000n {vdd} 22300.000n {vdd}
-+ 22302.000n {0} 23962.000n {0} 23964.000n {vdd} 24300.000n {vdd} 24302.000n {0} 25962.000n {0}
-+ 25964.000n {vdd} 26300.000n {vdd} 26302.000n {0} 27962.000n {0} 27964.000n {vdd} 28300.000n {vdd}
-+ 28302.000n {0} 29962.000n {0} 29964.000n {vdd} 30300.000n {vdd} 30302.000n {0} 31962.000n {0}
-+ 31964.000n {vdd} 32300.000n {vdd} 32302.000n {0} 33962.000n {0} 33964.000n {vdd} 34300.000n {vdd}
-+ 34302.000n {0} 35962.000n {0} 35964.000n {vdd} 36300.000n {vdd} 36302.000n {0} 37962.000n {0}
-+ 37964.000n {vdd} 38300.000n {vdd} 38302.000n {0} 39962.000n {0} 39964.000n {vdd} 40300.000n {vdd}
-+ 40302.000n {0} 41962.000n {0} 41964.000n {vdd} 42300.000n {vdd} 42302.000n {0} 43962.000n {0}
-+ 43964.000n {vdd} 44300.000n {vdd} 44302.000n {0} 45962.000n {0} 45964.000n {vdd} 46300.000n {vdd}
-+ 46302.000n {0} 47962.000n {0} 47964.000n {vdd} 48300.000n {vdd} 48302.000n {0} 49962.000n {0}
-+ 49964.000n {vdd} 50300.000n {vdd} 50302.000n {0} 51962.000n {0} 51964.000n {vdd} 52300.000n {vdd}
-+ 52302.000n {0} 53962.000n {0} 53964.000n {vdd} 54300.000n {vdd} 54302.000n {0} 55962.000n {0}
-+ 55964.000n {vdd} 56300.000n {vdd} 56302.000n {0} 57962.000n {0} 57964.000n {vdd} 58300.000n {vdd}
-+ 58302.000n {0} 59962.000n {0} 59964.000n {vdd} 60300.000n {vdd} 60302.000n {0} 61962.000n {0}
-+ 61964.000n {vdd} 62300.000n {vdd} 62302.000n {0} 63962.000n {0} 63964.000n {vdd} 64300.000n {vdd}
-+ 64302.000n {0} 65962.000n {0} 65964.000n {vdd} 66300.000n {vdd} 66302.000n {0} 67962.000n {0}
-+ 67964.000n {vdd} 68300.000n {vdd} 68302.000n {0} 69962.000n {0} 69964.000n {vdd} 70300.000n {vdd}
-+ 70302.000n {0} 71962.000n {0} 71964.000n {vdd} 72300.000n {vdd} 72302.000n {0} 73962.000n {0}
-+ 73964.000n {vdd} 74300.000n {vdd} 74302.000n {0} 75962.000n {0} 75964.000n {vdd} 76300.000n {vdd}
-+ 76302.000n {0} 77962.000n {0} 77964.000n {vdd} 78300.000n {vdd} 78302.000n {0} 79962.000n {0}
-+ 79964.000n {vdd} 80300.000n {vdd} 80302.000n {0} 81962.000n {0} 81964.000n {vdd} 82300.000n {vdd}
-+ 82302.000n {0} 83962.000n {0} 83964.000n {vdd} 84300.000n {vdd} 84302.000n {0} 85962.000n {0}
-+ 85964.000n {vdd} 86300.000n {vdd} 86302.000n {0} 87962.000n {0} 87964.000n {vdd} 88300.000n {vdd}
-+ 88302.000n {0} 89962.000n {0} 89964.000n {vdd} 90300.000n {vdd} 90302.000n {0} 91962.000n {0}
-+ 91964.000n {vdd} 92300.000n {vdd} 92302.000n {0} 93962.000n {0} 93964.000n {vdd} 94300.000n {vdd}
-+ 94302.000n {0} 95962.000n {0} 95964.000n {vdd} 96300.000n {vdd} 96302.000n {0} 97962.000n {0}
-+ 97964.000n {vdd} 98300.000n {vdd} 98302.000n {0} 99962.000n {0} 99964.000n {vdd} 100300.000n {vdd}
-+ 100302.000n {0} 101962.000n {0} 101964.000n {vdd} 102300.000n {vdd} 102302.000n {0} 103962.000n {0}
-+ 103964.000n {vdd} 104300.000n {vdd} 104302.000n {0} 105962.000n {0} 105964.000n {vdd} 106300.000n {vdd}
-+ 106302.000n {0} 107962.000n {0} 107964.000n {vdd} 108300.000n {vdd} 108302.000n {0} 109962.000n {0}
-+ 109964.000n {vdd} 110300.000n {vdd} 110302.000n {0} 111962.000n {0} 111964.000n {vdd} 112300.000n {vdd}
-+ 112302.000n {0} 113962.000n {0} 113964.000n {vdd} 114300.000n {vdd} 114302.000n {0} 115962.000n {0}
-+ 115964.000n {vdd} 116300.000n {vdd} 116302.000n {0} 117962.000n {0} 117964.000n {vdd} 118300.000n {vdd}
-+ 118302.000n {0} 119962.000n {0} 119964.000n {vdd} 120300.000n {vdd} 120302.000n {0} 121962.000n {0}
-+ 121964.000n {vdd} 122300.000n {vdd} 122302.000n {0} 123962.000n {0} 123964.000n {vdd} 124300.000n {vdd}
-+ 124302.000n {0} 125962.000n {0} 125964.000n {vdd} 126300.000n {vdd} 126302.000n {0} 127962.000n {0}
-+ 127964.000n {vdd} 128300.000n {vdd} 128302.000n {0} 129962.000n {0} 129964.000n {vdd} 130300.000n {vdd}
-+ 130302.000n {0} 131962.000n {0} 131964.000n {vdd} 132300.000n {vdd} 132302.000n {0} 133962.000n {0}
-+ 133964.000n {vdd} 134300.000n {vdd} 134302.000n {0} 135962.000n {0} 135964.000n {vdd} 136300.000n {vdd}
-+ 136302.000n {0} 137962.000n {0} 137964.000n {vdd} 138300.000n {vdd} 138302.000n {0} 139962.000n {0}
-+ 139964.000n {vdd} 140300.000n {vdd} 140302.000n {0} 141962.000n {0} 141964.000n {vdd} 142300.000n {vdd}
-+ 142302.000n {0} 143962.000n {0} 143964.000n {vdd} 144300.000n {vdd} 144302.000n {0} 145962.000n {0}
-+ 145964.000n {vdd} 146300.000n {vdd} 146302.000n {0} 147962.000n {0} 147964.000n {vdd} 148300.000n {vdd}
-+ 148302.000n {0} 149962.000n {0} 149964.000n {vdd} 150300.000n {vdd} 150302.000n {0} 151962.000n {0}
-+ 151964.000n {vdd} 152300.000n {vdd} 152302.000n {0} 153962.000n {0} 153964.000n {vdd} 154300.000n {vdd}
-+ 154302.000n {0} 155962.000n {0} 155964.000n {vdd} 156300.000n {vdd} 156302.000n {0} 157962.000n {0}
-+ 157964.000n {vdd} 158300.000n {vdd} 158302.000n {0} 159962.000n {0} 159964.000n {vdd} 160300.000n {vdd}
-+ 160302.000n {0} 161962.000n {0} 161964.000n {vdd} 162300.000n {vdd} 162302.000n {0} 163962.000n {0}
-+ 163964.000n {vdd} 164300.000n {vdd} 164302.000n {0} 165962.000n {0} 165964.000n {vdd} 166300.000n {vdd}
-+ 166302.000n {0} 167962.000n {0} 167964.000n {vdd} 168300.000n {vdd} 168302.000n {0} 169962.000n {0}
-+ 169964.000n {vdd} 170300.000n {vdd} 170302.000n {0} 171962.000n {0} 171964.000n {vdd} 172300.000n {vdd}
-+ 172302.000n {0} 173962.000n {0} 173964.000n {vdd} 174300.000n {vdd} 174302.000n {0} 175962.000n {0}
-+ 175964.000n {vdd} 176300.000n {vdd} 176302.000n {0} 177962.000n {0} 177964.000n {vdd} 178300.000n {vdd}
-+ 178302.000n {0} 179962.000n {0} 179964.000n {vdd} 180300.000n {vdd} 180302.000n {0} 181962.000n {0}
-+ 181964.000n {vdd} 182300.000n {vdd} 182302.000n {0} 183962.000n {0} 183964.000n {vdd} 184300.000n {vdd}
-+ 184302.000n {0} 185962.000n {0} 185964.000n {vdd} 186300.000n {vdd} 186302.000n {0} 187962.000n {0}
-+ 187964.000n {vdd} 188300.000n {vdd} 188302.000n {0} 189962.000n {0} 189964.000n {vdd} 190300.000n {vdd}
-+ 190302.000n {0} 191962.000n {0} 191964.000n {vdd} 192300.000n {vdd} 192302.000n {0} 193962.000n {0}
-+ 193964.000n {vdd} 194300.000n {vdd} 194302.000n {0} 195962.000n {0} 195964.000n {vdd} 196300.000n {vdd}
-+ 196302.000n {0} 197962.000n {0} 197964.000n {vdd} 198300.000n {vdd} 198302.000n {0} 199962.000n {0}
-+ 199964.000n {vdd} 200300.000n {vdd} 200302.000n {0} 201962.000n {0} 201964.000n {vdd} 202300.000n {vdd}
-+ 202302.000n {0} 203962.000n {0} 203964.000n {vdd} 204300.000n {vdd} 204302.000n {0} 205962.000n {0}
-+ 205964.000n {vdd} 206300.000n {vdd} 206302.000n {0} 207962.000n {0} 207964.000n {vdd} 208300.000n {vdd}
-+ 208302.000n {0} 209962.000n {0} 209964.000n {vdd} 210300.000n {vdd} 210302.000n {0} 211962.000n {0}
-+ 211964.000n {vdd} 212300.000n {vdd} 212302.000n {0} 213962.000n {0} 213964.000n {vdd} 214300.000n {vdd}
-+ 214302.000n {0} 215962.000n {0} 215964.000n {vdd} 218000.000n {vdd} 218002.000n {0} 220232.000n {0}
-+ 220234.000n {vdd} 222600.000n {vdd} 222602.000n {0} 225832.000n {0} 225834.000n {vdd} 226500.000n {vdd}
-+ 226502.000n {0} 228162.000n {0} 228164.000n {vdd} 228500.000n {vdd} 228502.000n {0} 233212.000n {0}
-+ 233214.000n {vdd} 233900.000n {vdd} 233902.000n {0} )
++ 0.000n {vdd} 8400.000n {vdd} 8402.000n {0} 9962.000n {0} 9964.000n {vdd} 10400.000n {vdd}
++ 10402.000n {0} 11962.000n {0} 11964.000n {vdd} 12400.000n {vdd} 12402.000n {0} 13962.000n {0}
++ 13964.000n {vdd} 14400.000n {vdd} 14402.000n {0} 15962.000n {0} 15964.000n {vdd} 16400.000n {vdd}
++ 16402.000n {0} 17962.000n {0} 17964.000n {vdd} 18400.000n {vdd} 18402.000n {0} 19962.000n {0}
++ 19964.000n {vdd} 20400.000n {vdd} 20402.000n {0} 21962.000n {0} 21964.000n {vdd} 22400.000n {vdd}
++ 22402.000n {0} 23962.000n {0} 23964.000n {vdd} 24400.000n {vdd} 24402.000n {0} 25962.000n {0}
++ 25964.000n {vdd} 26400.000n {vdd} 26402.000n {0} 27962.000n {0} 27964.000n {vdd} 28400.000n {vdd}
++ 28402.000n {0} 29962.000n {0} 29964.000n {vdd} 30400.000n {vdd} 30402.000n {0} 31962.000n {0}
++ 31964.000n {vdd} 32400.000n {vdd} 32402.000n {0} 33962.000n {0} 33964.000n {vdd} 34400.000n {vdd}
++ 34402.000n {0} 35962.000n {0} 35964.000n {vdd} 36400.000n {vdd} 36402.000n {0} 37962.000n {0}
++ 37964.000n {vdd} 38400.000n {vdd} 38402.000n {0} 39962.000n {0} 39964.000n {vdd} 40400.000n {vdd}
++ 40402.000n {0} 41962.000n {0} 41964.000n {vdd} 42400.000n {vdd} 42402.000n {0} 43962.000n {0}
++ 43964.000n {vdd} 44400.000n {vdd} 44402.000n {0} 45962.000n {0} 45964.000n {vdd} 46400.000n {vdd}
++ 46402.000n {0} 47962.000n {0} 47964.000n {vdd} 48400.000n {vdd} 48402.000n {0} 49962.000n {0}
++ 49964.000n {vdd} 50400.000n {vdd} 50402.000n {0} 51962.000n {0} 51964.000n {vdd} 52400.000n {vdd}
++ 52402.000n {0} 53962.000n {0} 53964.000n {vdd} 54400.000n {vdd} 54402.000n {0} 55962.000n {0}
++ 55964.000n {vdd} 56400.000n {vdd} 56402.000n {0} 57962.000n {0} 57964.000n {vdd} 58400.000n {vdd}
++ 58402.000n {0} 59962.000n {0} 59964.000n {vdd} 60400.000n {vdd} 60402.000n {0} 61962.000n {0}
++ 61964.000n {vdd} 62400.000n {vdd} 62402.000n {0} 63962.000n {0} 63964.000n {vdd} 64400.000n {vdd}
++ 64402.000n {0} 65962.000n {0} 65964.000n {vdd} 66400.000n {vdd} 66402.000n {0} 67962.000n {0}
++ 67964.000n {vdd} 68400.000n {vdd} 68402.000n {0} 69962.000n {0} 69964.000n {vdd} 70400.000n {vdd}
++ 70402.000n {0} 71962.000n {0} 71964.000n {vdd} 72400.000n {vdd} 72402.000n {0} 73962.000n {0}
++ 73964.000n {vdd} 74400.000n {vdd} 74402.000n {0} 75962.000n {0} 75964.000n {vdd} 76400.000n {vdd}
++ 76402.000n {0} 77962.000n {0} 77964.000n {vdd} 78400.000n {vdd} 78402.000n {0} 79962.000n {0}
++ 79964.000n {vdd} 80400.000n {vdd} 80402.000n {0} 81962.000n {0} 81964.000n {vdd} 82400.000n {vdd}
++ 82402.000n {0} 83962.000n {0} 83964.000n {vdd} 84400.000n {vdd} 84402.000n {0} 85962.000n {0}
++ 85964.000n {vdd} 86400.000n {vdd} 86402.000n {0} 87962.000n {0} 87964.000n {vdd} 88400.000n {vdd}
++ 88402.000n {0} 89962.000n {0} 89964.000n {vdd} 90400.000n {vdd} 90402.000n {0} 91962.000n {0}
++ 91964.000n {vdd} 92400.000n {vdd} 92402.000n {0} 93962.000n {0} 93964.000n {vdd} 94400.000n {vdd}
++ 94402.000n {0} 95962.000n {0} 95964.000n {vdd} 96400.000n {vdd} 96402.000n {0} 97962.000n {0}
++ 97964.000n {vdd} 98400.000n {vdd} 98402.000n {0} 99962.000n {0} 99964.000n {vdd} 100400.000n {vdd}
++ 100402.000n {0} 101962.000n {0} 101964.000n {vdd} 102400.000n {vdd} 102402.000n {0} 103962.000n {0}
++ 103964.000n {vdd} 104400.000n {vdd} 104402.000n {0} 105962.000n {0} 105964.000n {vdd} 106400.000n {vdd}
++ 106402.000n {0} 107962.000n {0} 107964.000n {vdd} 108400.000n {vdd} 108402.000n {0} 109962.000n {0}
++ 109964.000n {vdd} 110400.000n {vdd} 110402.000n {0} 111962.000n {0} 111964.000n {vdd} 112400.000n {vdd}
++ 112402.000n {0} 113962.000n {0} 113964.000n {vdd} 114400.000n {vdd} 114402.000n {0} 115962.000n {0}
++ 115964.000n {vdd} 116400.000n {vdd} 116402.000n {0} 117962.000n {0} 117964.000n {vdd} 118400.000n {vdd}
++ 118402.000n {0} 119962.000n {0} 119964.000n {vdd} 120400.000n {vdd} 120402.000n {0} 121962.000n {0}
++ 121964.000n {vdd} 122400.000n {vdd} 122402.000n {0} 123962.000n {0} 123964.000n {vdd} 124400.000n {vdd}
++ 124402.000n {0} 125962.000n {0} 125964.000n {vdd} 126400.000n {vdd} 126402.000n {0} 127962.000n {0}
++ 127964.000n {vdd} 128400.000n {vdd} 128402.000n {0} 129962.000n {0} 129964.000n {vdd} 130400.000n {vdd}
++ 130402.000n {0} 131962.000n {0} 131964.000n {vdd} 132400.000n {vdd} 132402.000n {0} 133962.000n {0}
++ 133964.000n {vdd} 134400.000n {vdd} 134402.000n {0} 135962.000n {0} 135964.000n {vdd} 136400.000n {vdd}
++ 136402.000n {0} 137962.000n {0} 137964.000n {vdd} 138400.000n {vdd} 138402.000n {0} 139962.000n {0}
++ 139964.000n {vdd} 140400.000n {vdd} 140402.000n {0} 141962.000n {0} 141964.000n {vdd} 142400.000n {vdd}
++ 142402.000n {0} 143962.000n {0} 143964.000n {vdd} 144400.000n {vdd} 144402.000n {0} 145962.000n {0}
++ 145964.000n {vdd} 146400.000n {vdd} 146402.000n {0} 147962.000n {0} 147964.000n {vdd} 148400.000n {vdd}
++ 148402.000n {0} 149962.000n {0} 149964.000n {vdd} 150400.000n {vdd} 150402.000n {0} 151962.000n {0}
++ 151964.000n {vdd} 152400.000n {vdd} 152402.000n {0} 153962.000n {0} 153964.000n {vdd} 154400.000n {vdd}
++ 154402.000n {0} 155962.000n {0} 155964.000n {vdd} 156400.000n {vdd} 156402.000n {0} 157962.000n {0}
++ 157964.000n {vdd} 158400.000n {vdd} 158402.000n {0} 159962.000n {0} 159964.000n {vdd} 160400.000n {vdd}
++ 160402.000n {0} 161962.000n {0} 161964.000n {vdd} 162400.000n {vdd} 162402.000n {0} 163962.000n {0}
++ 163964.000n {vdd} 164400.000n {vdd} 164402.000n {0} 165962.000n {0} 165964.000n {vdd} 166400.000n {vdd}
++ 166402.000n {0} 167962.000n {0} 167964.000n {vdd} 168400.000n {vdd} 168402.000n {0} 169962.000n {0}
++ 169964.000n {vdd} 170400.000n {vdd} 170402.000n {0} 171962.000n {0} 171964.000n {vdd} 172400.000n {vdd}
++ 172402.000n {0} 173962.000n {0} 173964.000n {vdd} 174400.000n {vdd} 174402.000n {0} 175962.000n {0}
++ 175964.000n {vdd} 176400.000n {vdd} 176402.000n {0} 177962.000n {0} 177964.000n {vdd} 178400.000n {vdd}
++ 178402.000n {0} 179962.000n {0} 179964.000n {vdd} 180400.000n {vdd} 180402.000n {0} 181962.000n {0}
++ 181964.000n {vdd} 182400.000n {vdd} 182402.000n {0} 183962.000n {0} 183964.000n {vdd} 184400.000n {vdd}
++ 184402.000n {0} 185962.000n {0} 185964.000n {vdd} 186400.000n {vdd} 186402.000n {0} 187962.000n {0}
++ 187964.000n {vdd} 188400.000n {vdd} 188402.000n {0} 189962.000n {0} 189964.000n {vdd} 190400.000n {vdd}
++ 190402.000n {0} 191962.000n {0} 191964.000n {vdd} 192400.000n {vdd} 192402.000n {0} 193962.000n {0}
++ 193964.000n {vdd} 194400.000n {vdd} 194402.000n {0} 195962.000n {0} 195964.000n {vdd} 196400.000n {vdd}
++ 196402.000n {0} 197962.000n {0} 197964.000n {vdd} 198400.000n {vdd} 198402.000n {0} 199962.000n {0}
++ 199964.000n {vdd} 200400.000n {vdd} 200402.000n {0} 201962.000n {0} 201964.000n {vdd} 202400.000n {vdd}
++ 202402.000n {0} 203962.000n {0} 203964.000n {vdd} 204400.000n {vdd} 204402.000n {0} 205962.000n {0}
++ 205964.000n {vdd} 206400.000n {vdd} 206402.000n {0} 207962.000n {0} 207964.000n {vdd} 208400.000n {vdd}
++ 208402.000n {0} 209962.000n {0} 209964.000n {vdd} 210400.000n {vdd} 210402.000n {0} 211962.000n {0}
++ 211964.000n {vdd} 212400.000n {vdd} 212402.000n {0} 213962.000n {0} 213964.000n {vdd} 214400.000n {vdd}
++ 214402.000n {0} 215962.000n {0} 215964.000n {vdd} 218000.000n {vdd} 218002.000n {0} 220232.000n {0}
++ 220234.000n {vdd} 222600.000n {vdd} 222602.000n {0} 225832.000n {0} 225834.000n {vdd} 226600.000n {vdd}
++ 226602.000n {0} 228162.000n {0} 228164.000n {vdd} 228600.000n {vdd} 228602.000n {0} 233212.000n {0}
++ 233214.000n {vdd} 234000.000n {vdd} 234002.000n {0} )
 Rrst2 rst2_drive rst2 200
 Vshr shr_drive 0 PWL(
 + 0.000n {0} 8320.000n {0} 8322.000n {vdd} 8730.000n {vdd} 8732.000n {0} 10320.000n {0}

@@ -21,7 +21,7 @@ FULL_SCALE = {"high": 15e-15, "low": 150e-15}
 # PHASES OF ONE NORMAL PERIOD (start, end)
 NORMAL = {
     "rst": (0.0, 150e-9),
-    "rst2": (0.0, 300e-9),
+    "rst2": (0.0, 400e-9),
     "shr": (320e-9, 730e-9),
     "charge": (760e-9, 780e-9),
     "shs": (800e-9, 1950e-9),

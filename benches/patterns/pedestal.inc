@@ -6,8 +6,8 @@ Vrst rst_drive 0 PWL(
 + 10152.000n {0} )
 Rrst rst_drive rst 200
 Vrst2 rst2_drive 0 PWL(
-+ 0.000n {vdd} 8300.000n {vdd} 8302.000n {0} 9962.000n {0} 9964.000n {vdd} 10300.000n {vdd}
-+ 10302.000n {0} )
++ 0.000n {vdd} 8400.000n {vdd} 8402.000n {0} 9962.000n {0} 9964.000n {vdd} 10400.000n {vdd}
++ 10402.000n {0} )
 Rrst2 rst2_drive rst2 200
 Vshr shr_drive 0 PWL(
 + 0.000n {0} 8320.000n {0} 8322.000n {vdd} 8730.000n {vdd} 8732.000n {0} 10320.000n {0}
