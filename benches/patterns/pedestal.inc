@@ -8,9 +8,9 @@ Vrst rst_drive 0 PWL(
 + 18002.000n {vdd} 18150.000n {vdd} 18152.000n {0} )
 Rrst rst_drive rst 200
 Vrst2 rst2_drive 0 PWL(
-+ 0.000n {vdd} 12300.000n {vdd} 12302.000n {0} 13962.000n {0} 13964.000n {vdd} 14300.000n {vdd}
-+ 14302.000n {0} 15962.000n {0} 15964.000n {vdd} 16300.000n {vdd} 16302.000n {0} 17962.000n {0}
-+ 17964.000n {vdd} 18300.000n {vdd} 18302.000n {0} )
++ 0.000n {vdd} 12400.000n {vdd} 12402.000n {0} 13962.000n {0} 13964.000n {vdd} 14400.000n {vdd}
++ 14402.000n {0} 15962.000n {0} 15964.000n {vdd} 16400.000n {vdd} 16402.000n {0} 17962.000n {0}
++ 17964.000n {vdd} 18400.000n {vdd} 18402.000n {0} )
 Rrst2 rst2_drive rst2 200
 Vshr shr_drive 0 PWL(
 + 0.000n {vdd} 12730.000n {vdd} 12732.000n {0} 14320.000n {0} 14322.000n {vdd} 14730.000n {vdd}

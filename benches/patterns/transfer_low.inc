@@ -13,15 +13,15 @@ Vrst rst_drive 0 PWL(
 + 36002.000n {vdd} 36150.000n {vdd} 36152.000n {0} )
 Rrst rst_drive rst 200
 Vrst2 rst2_drive 0 PWL(
-+ 0.000n {vdd} 12300.000n {vdd} 12302.000n {0} 13962.000n {0} 13964.000n {vdd} 14300.000n {vdd}
-+ 14302.000n {0} 15962.000n {0} 15964.000n {vdd} 16300.000n {vdd} 16302.000n {0} 17962.000n {0}
-+ 17964.000n {vdd} 18300.000n {vdd} 18302.000n {0} 19962.000n {0} 19964.000n {vdd} 20300.000n {vdd}
-+ 20302.000n {0} 21962.000n {0} 21964.000n {vdd} 22300.000n {vdd} 22302.000n {0} 23962.000n {0}
-+ 23964.000n {vdd} 24300.000n {vdd} 24302.000n {0} 25962.000n {0} 25964.000n {vdd} 26300.000n {vdd}
-+ 26302.000n {0} 27962.000n {0} 27964.000n {vdd} 28300.000n {vdd} 28302.000n {0} 29962.000n {0}
-+ 29964.000n {vdd} 30300.000n {vdd} 30302.000n {0} 31962.000n {0} 31964.000n {vdd} 32300.000n {vdd}
-+ 32302.000n {0} 33962.000n {0} 33964.000n {vdd} 34300.000n {vdd} 34302.000n {0} 35962.000n {0}
-+ 35964.000n {vdd} 36300.000n {vdd} 36302.000n {0} )
++ 0.000n {vdd} 12400.000n {vdd} 12402.000n {0} 13962.000n {0} 13964.000n {vdd} 14400.000n {vdd}
++ 14402.000n {0} 15962.000n {0} 15964.000n {vdd} 16400.000n {vdd} 16402.000n {0} 17962.000n {0}
++ 17964.000n {vdd} 18400.000n {vdd} 18402.000n {0} 19962.000n {0} 19964.000n {vdd} 20400.000n {vdd}
++ 20402.000n {0} 21962.000n {0} 21964.000n {vdd} 22400.000n {vdd} 22402.000n {0} 23962.000n {0}
++ 23964.000n {vdd} 24400.000n {vdd} 24402.000n {0} 25962.000n {0} 25964.000n {vdd} 26400.000n {vdd}
++ 26402.000n {0} 27962.000n {0} 27964.000n {vdd} 28400.000n {vdd} 28402.000n {0} 29962.000n {0}
++ 29964.000n {vdd} 30400.000n {vdd} 30402.000n {0} 31962.000n {0} 31964.000n {vdd} 32400.000n {vdd}
++ 32402.000n {0} 33962.000n {0} 33964.000n {vdd} 34400.000n {vdd} 34402.000n {0} 35962.000n {0}
++ 35964.000n {vdd} 36400.000n {vdd} 36402.000n {0} )
 Rrst2 rst2_drive rst2 200
 Vshr shr_drive 0 PWL(
 + 0.000n {vdd} 12730.000n {vdd} 12732.000n {0} 14320.000n {0} 14322.000n {vdd} 14730.000n {vdd}
