@@ -7,9 +7,9 @@ from bazca.netlist import MOS, channel_cells, devices
 
 # OFF SWITCHES THAT FORM THE DC PATH OF EACH HELD NODE
 HELD_PATHS = {
-    "in": ("xcsa.xsrst", "xcsa.xsrange", "xcsa.xsrr"),
+    "in": ("xcsa.xsrst",),
     "ref": ("xcsa.xsref",),
-    "lowcap": ("xcsa.xsrange", "xcsa.xsrr"),
+    "lowcap": ("xcsa.xsrange", "xcsa.xsrangep", "xcsa.xsrr"),
     "compx": ("xcsa.xscr", "xcsa.xscs"),
     "x": ("xstage2.xsr", "xstage2.xsrp"),
     "vr": ("xstage2.xsv", "xstage2.xsvp"),
@@ -18,7 +18,7 @@ HELD_PATHS = {
 # SWITCHES AND LOGIC
 # Switches get their on-resistance printed by make headroom; logic (inverters and
 # switch dummies) is listed without a saturation flag.
-SWITCHES = ("xcsa.xsrst", "xcsa.xsrange", "xcsa.xsrr", "xcsa.xsref", "xcsa.xscr", "xcsa.xscs",
+SWITCHES = ("xcsa.xsrst", "xcsa.xsrange", "xcsa.xsrangep", "xcsa.xsrr", "xcsa.xsref", "xcsa.xscr", "xcsa.xscs",
             "xstage2.xsr", "xstage2.xsrp", "xstage2.xsv", "xstage2.xsvp", "xhold.xswr", "xhold.xsws")
 LOGIC = ("xcsa.xirp", "xcsa.xirn", "xcsa.xisp", "xcsa.xisn", "xcsa.xilp", "xcsa.xiln",
          "xstage2.xdr", "xstage2.xdrp", "xstage2.xdv", "xstage2.xdvp", "xstage2.xip", "xstage2.xin",

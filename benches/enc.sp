@@ -48,8 +48,8 @@ Shin in hold_in hold 0 hold_switch
 Lhin hold_in xchannel.vcsa 1e12
 Chin hold_in xchannel.vcsa 1a
 Shlow xchannel.xcsa.lowcap hold_low hold 0 hold_switch
-Lhlow hold_low in 1e12
-Chlow hold_low in 1a
+Lhlow hold_low xchannel.vcsa 1e12
+Chlow hold_low xchannel.vcsa 1a
 Shcx xchannel.xcsa.compx hold_cx hold 0 hold_switch
 Lhcx hold_cx xchannel.vcsa 1e12
 Chcx hold_cx xchannel.vcsa 1a
