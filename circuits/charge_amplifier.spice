@@ -102,7 +102,7 @@ XCFL9 IN LOWCAP cap_cmim w=1.14u l=57.66u
 * currents flow into driven nodes and none reaches IN. The CMOS pair stays under
 * 2 kohm from the reset level to beyond a 3x overload at ss_cold.
 XSRANGE LOWCAP RANGEB VOUT VSS sg13_lv_nmos w=16u l=0.5u ng=4
-XSRANGEP LOWCAP RANGE VOUT VOUT sg13_lv_pmos w=8u l=0.5u ng=2
+XSRANGEP LOWCAP RANGE VOUT VDD sg13_lv_pmos w=4u l=0.5u          ; narrow, its junction and gate leakage reach IN through the strips
 XSRR LOWCAP RST VOUT VSS sg13_lv_nmos w=1.5u l=0.5u         ; range capacitor in reset, 3.1 kohm at ss_cold
 
 * RESET SWITCHES

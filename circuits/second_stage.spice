@@ -8,7 +8,10 @@
 XMPB IBIAS IBIAS VDD VDD sg13_lv_pmos w=5u l=4u ng=2          ; 5 uA pin diode
 XRF IBIAS NPG VSS rppd w=0.5u l=385u                          ; 200 kohm, folded in layout
 XCF VDD NPG VDD VDD sg13_lv_pmos w=220u l=10u ng=11           ; about 20 pF of gate
-XSF IBIAS POR NPG VSS sg13_lv_nmos w=2u l=0.13u               ; fast charge
+XSF IBIAS POR NPG VSS sg13_lv_nmos w=2u l=0.5u               ; fast charge, CMOS because NPG sits mid-supply
+XSFP IBIAS PORB NPG VDD sg13_lv_pmos w=2u l=0.5u
+XIPP PORB POR VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XIPN PORB POR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMPM NBN NPG VDD VDD sg13_lv_pmos w=5u l=4u ng=2              ; 5 uA to the NMOS diode
 XMND NBN NBN VSS VSS sg13_lv_nmos w=10u l=2u ng=5             ; tail unit, gm/ID 18
 XMNS NCP NBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4              ; 4 uA for the PMOS cascode bias
@@ -118,6 +121,7 @@ CWNML NML VSS 5f                                              ; wire load
 CWNT NTAIL VSS 3f                                             ; wire load
 CWNBN NBN VSS 10f                                             ; wire load
 CWNPG NPG VSS 10f                                             ; wire load
+CWPORB PORB VSS 3f                                            ; wire load
 CWNCP NCP VSS 10f                                             ; wire load
 CWNX1 NX1 VSS 5f                                              ; wire load
 CWNX2 NX2 VSS 5f                                              ; wire load
