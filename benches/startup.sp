@@ -60,15 +60,16 @@ Cdet_held in_held 0 2p
 
 .control
 run
-let window = 20u
+let window = 100u
 let worst = 0
 let worst_ready = 0
 
-* VDD is valid at 95% of its ramp. Each window ends 20 us after VDD is valid,
-* except that the slow one ends 20 us after its ramp, so that its final values
+* VDD is valid at 95% of its ramp. Each window ends 100 us after VDD is valid,
+* ten times the ready limit, so that a slow tail of a bias filter is still
+* inside it; the slow one ends 20 us after its ramp, so that its final values
 * are taken at the full supply.
 compose valid_times values 0.95u 0.95m 0
-compose finish_times values 21u 1.02m 20u
+compose finish_times values 101u 1.02m 100u
 let index = 0
 
 foreach copy fast slow held

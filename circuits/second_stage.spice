@@ -4,14 +4,16 @@
 * BIAS
 * PMOS unit: a 2.5 um by 4 um finger at 2.5 uA, gm/ID near 6 (gmid_pmos.csv).
 * Every source that is on in the signal phase takes its gate from NPG, the pin
-* diode filtered at about 40 kHz. POR shorts the filter resistor at power-up.
+* diode filtered by XRF and the 860 um2 of gate that NPG drives. No capacitor is
+* added: the folding sources take NPG in common, so its noise cancels in the
+* mirror, and a 2200 um2 gate capacitor drew enough gate current through XRF at
+* ff_hot to move the stage current by 4%. POR shorts XRF at power-up.
 XMPB IBIAS IBIAS VDD VDD sg13_lv_pmos w=5u l=4u ng=2          ; 5 uA pin diode
 XRF IBIAS NPG VSS rppd w=0.5u l=385u                          ; 200 kohm, folded in layout
-XCF VDD NPG VDD VDD sg13_lv_pmos w=220u l=10u ng=11           ; about 20 pF of gate
 XSF IBIAS POR NPG VSS sg13_lv_nmos w=2u l=0.5u               ; fast charge, CMOS because NPG sits mid-supply
-XSFP IBIAS PORB NPG VDD sg13_lv_pmos w=2u l=0.5u
-XIPP PORB POR VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XIPN PORB POR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XSFP IBIAS PORB NPG VDD sg13_lv_pmos w=2u l=0.5u              ; its PMOS half
+XIPP PORB POR VDD VDD sg13_lv_pmos w=0.6u l=0.13u             ; POR inverter
+XIPN PORB POR VSS VSS sg13_lv_nmos w=0.3u l=0.13u             ; POR inverter
 XMPM NBN NPG VDD VDD sg13_lv_pmos w=5u l=4u ng=2              ; 5 uA to the NMOS diode
 XMND NBN NBN VSS VSS sg13_lv_nmos w=10u l=2u ng=5             ; tail unit, gm/ID 18
 XMNS NCP NBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4              ; 4 uA for the PMOS cascode bias
