@@ -48,37 +48,22 @@ XM7 NOUT NPG VDD VDD sg13_lv_pmos w=30u l=4u ng=12            ; 30 uA
 XCM NFO NOUT cap_cmim w=60u l=60u                             ; 5.4 pF, closed-loop pole near 110 ns at tt
 
 * OUTPUT FILTER
-* The loop through XCM and the cascode peaks near 100 MHz, and the noise of the
-* first stage comes out at NOUT in that band. V2 takes NOUT through a low-pass
-* near 25 MHz outside the loop, which settles in a few ns. The series element
-* is a transmission gate, not rppd, because an rppd here stalls the first time
-* steps of the enc bench transient.
-XRON NOUT VDD V2 VSS sg13_lv_nmos w=4u l=0.5u                 ; with XROP about 1.5 kohm
-XROP NOUT VSS V2 VDD sg13_lv_pmos w=8u l=0.5u
+* V2 takes NOUT through a low-pass outside the loop, a second pole of about
+* 60 ns at tt after the closed-loop pole. It cuts the noise bandwidth at the
+* output pin more than a longer closed-loop pole would, for the same settling
+* at the SHS edge: ENC at ff_hot went from 274 to 246 e-. XBYN and XBYP short
+* XRO while RST2 is high, so after an overload V2 comes back from the rail with
+* NOUT and not through XRO. They open with the reset switch.
+XRO NOUT V2 VSS rppd w=0.5u l=28.1u                           ; 15 kohm
 XCL V2 VSS cap_cmim w=51.6u l=51.6u                           ; 4 pF
+XBYN NOUT RST2 V2 VSS sg13_lv_nmos w=4u l=0.5u                ; bypass, about 1.5 kohm with XBYP
+XBYP NOUT RST2B V2 VDD sg13_lv_pmos w=8u l=0.5u
 
 * OVERLOAD CLAMP
 * With NOUT at the bottom rail the loop saturates, and N1 would rise to the top
 * rail and take NFO and the charge of XCM with it. XKC holds N1 one Vsg above
 * NOUT, so the reset slew starts at once. It is off in normal operation.
 XKC VSS NOUT N1 VDD sg13_lv_pmos w=4u l=0.5u
-
-* RESET BOOST
-* While RST2 is high the tail carries twice its current and each folding source
-* half the extra, so the cascodes keep their current and NFO keeps its level
-* when the boost turns off. The boost devices have bias nodes of their own,
-* because their switched sources kick the gates and NBN, NCP and NPG recover
-* only in microseconds.
-XMPX NBT IBIAS VDD VDD sg13_lv_pmos w=2.5u l=4u                ; 2.5 uA
-XMNDX NBT NBT VSS VSS sg13_lv_nmos w=4u l=2u ng=2              ; tail unit density
-XMNX NBX NBT VSS VSS sg13_lv_nmos w=4u l=2u ng=2               ; 2.5 uA
-XMPBX NBX NBX VDD VDD sg13_lv_pmos w=2.5u l=4u                 ; folding boost unit
-XSX1 NX1 RST2B VDD VDD sg13_lv_pmos w=6u l=0.13u              ; enable
-XSX2 NX2 RST2B VDD VDD sg13_lv_pmos w=6u l=0.13u
-XMX1 NFL NBX NX1 VDD sg13_lv_pmos w=10u l=4u ng=4             ; 10 uA
-XMX2 NFO NBX NX2 VDD sg13_lv_pmos w=10u l=4u ng=4
-XSTX NTX RST2 VSS VSS sg13_lv_nmos w=4u l=0.13u               ; enable
-XMTX NTAIL NBT NTX VSS sg13_lv_nmos w=40u l=2u ng=20          ; 20 uA
 
 * FEEDBACK NETWORK
 XCC VIN X cap_cmim w=16.28u l=16.28u                          ; Cc 400 fF, compact square
@@ -94,7 +79,7 @@ XSR X RST2 NOUT VSS sg13_lv_nmos w=1u l=0.5u
 XSRP X RST2B NOUT VDD sg13_lv_pmos w=1u l=0.5u
 XDR X RST2B X VSS sg13_lv_nmos w=0.5u l=0.5u
 XDRP X RST2 X VDD sg13_lv_pmos w=0.5u l=0.5u
-XIP RST2B RST2 VDD VDD sg13_lv_pmos w=4u l=0.13u              ; drives the boost switches too
+XIP RST2B RST2 VDD VDD sg13_lv_pmos w=4u l=0.13u
 XIN RST2B RST2 VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * HELD REFERENCE
@@ -125,10 +110,5 @@ CWNBN NBN VSS 10f                                             ; wire load
 CWNPG NPG VSS 10f                                             ; wire load
 CWPORB PORB VSS 3f                                            ; wire load
 CWNCP NCP VSS 10f                                             ; wire load
-CWNX1 NX1 VSS 5f                                              ; wire load
-CWNX2 NX2 VSS 5f                                              ; wire load
-CWNTX NTX VSS 5f                                              ; wire load
-CWNBT NBT VSS 5f                                              ; wire load
-CWNBX NBX VSS 5f                                              ; wire load
 CWR RST2B VSS 5f                                              ; wire load
 .ends second_stage
