@@ -78,12 +78,20 @@ Charge amplifier
   the sink reference noise is still open (below).
 - **Reset-configuration margin of 55.0 degrees at ff_hot.** The wider top mirror lowered the
   mirror pole. Fix: Miller zero resistor from 5.3 to 6.3 kohm (65.3 degrees).
-- **CSA noise above its budget (open).** At the V2 noise point the sinks with their
+- **CSA noise above its budget (first degenerated version).** At the V2 noise point the sinks with their
   resistors give 79 to 89 e- (budget 50), the top mirror 35 to 47 e- (35), the other CSA
   devices 66 to 105 e- (30) and the bias 58 to 70 e- (20). The sink resistors drop only
   90 mV, which is the room left at ss_cold, so they make nearly as much noise as the devices
   they degenerate. The sink reference XMPL1 reaches the output through the top mirror pole
-  (21 to 69 e-).
+  (21 to 69 e-). Where the noise went after the
+  later changes is in the ENC entries under Whole channel.
+- **Range-switch PMOS leakage into IN.** With a 16 um PMOS range switch the low-range node,
+  which reaches IN through the nine strips, carried 1.13% of the output noise at ff_hot
+  against the 1% the enc bench allows (``share_lowcap_pct``). Fix: the PMOS narrowed to 4 um
+  (0.39% at ff_hot); the NMOS keeps the on-resistance under 2 kohm.
+- **Gain 1.7% low with the range-switch PMOS body on VOUT.** Tying its body to VOUT took its
+  well capacitance from the low-range node to the output, which couples the node to VOUT in the
+  high range and lowers the gain (transfer_high at ss_hot). Fix: body back on VDD.
 
 Second stage and sample-and-hold
 --------------------------------
@@ -106,6 +114,32 @@ Second stage and sample-and-hold
 - **Stage loop cannot be cut at a pin.** Fix: the loop_stage2 bench opens the loop at X by a
   replica of C2 that cancels the charge of C2 and injects the test signal. It agrees with a
   double injection on a broken-out copy within 0.1 degree.
+- **Fast-charge switch of the stage-2 bias filter that did not conduct.** A lone NMOS between
+  the pin diode and the filtered gate NPG, which sits near mid-supply, had too little gate drive
+  at power-up. Fix: an NMOS and PMOS pair, the PMOS driven from a local POR inverter.
+- **Channel ready time of 13.5 us at ff_hot.** POR falls 2.2 to 2.8 us after VDD at ff_hot.
+  NPG carried about 28 pF, a 20 pF PMOS gate capacitor beside the gates it drives, which the
+  5 uA pin diode charged through the fast-charge switch, so NPG was still 50 mV off its final
+  value when POR fell and then settled through the 200 kohm filter resistor (5.4 us). The same
+  capacitor drew gate current through that resistor: at ff_hot the stage settled at 152 uA with
+  it and 158 uA without it. The startup bench also took its final values 20 us after VDD, when
+  the stage current was still 1.2% short. Fix: the capacitor removed (the folding sources take
+  NPG in common, so its noise cancels in the mirror, and the stage's enc share stayed at 59 e-
+  at ff_hot), and the startup windows lengthened to 100 us. Ready time 5.5 us at ff_hot.
+- **Release kick from the reset boost.** The boost that doubled the tail while RST2 was high
+  turned off at the RST2 falling edge, when the stage leaves reset, and kicked NOUT by 6 mV,
+  which was still settling at the SHR edge. With a 12 kohm output filter the reset sample
+  missed at ss_hot (settle_reset 0.204% FS). Fix: the boost removed; the stage slews back
+  within RST2 without it (settle_reset 0.013% and overload_recovery 0.11% FS in the runs
+  below).
+- **Output filter of a narrow transmission gate.** Narrowing the gate of the output filter to
+  0.5 and 1 um cut enc at ff_hot from 274 to 260 e-, but its resistance rises at ss_cold near
+  the reset level, and settle_reset went from 0.070 to 0.296% FS there. Fix: a 15 kohm rppd
+  resistor, whose value moves little over the corners.
+- **Overload recovery through the output filter.** With the filter resistor alone, V2 came
+  back from the bottom rail after a 3x overload through 15 kohm and 5 pF (98 ns at ss_cold)
+  and was still 0.4 mV behind NOUT at the SHR edge (overload_recovery 0.23% FS at ss_cold;
+  0.83% with 20 kohm). Fix: a CMOS switch shorts the resistor while RST2 is high.
 
 Whole channel
 -------------
