@@ -19,10 +19,13 @@ HELD_PATHS = {
 # Switches get their on-resistance printed by make headroom; logic (inverters and
 # switch dummies) is listed without a saturation flag.
 SWITCHES = ("xcsa.xsrst", "xcsa.xsrange", "xcsa.xsrangep", "xcsa.xsrr", "xcsa.xsref", "xcsa.xscr", "xcsa.xscs",
-            "xstage2.xsr", "xstage2.xsrp", "xstage2.xsv", "xstage2.xsvp", "xhold.xswr", "xhold.xsws")
+            "xstage2.xsr", "xstage2.xsrp", "xstage2.xsv", "xstage2.xsvp", "xstage2.xbyn", "xstage2.xbyp",
+            "xhold.xswr", "xhold.xsws")
 LOGIC = ("xcsa.xirp", "xcsa.xirn", "xcsa.xisp", "xcsa.xisn", "xcsa.xilp", "xcsa.xiln",
          "xstage2.xdr", "xstage2.xdrp", "xstage2.xdv", "xstage2.xdvp", "xstage2.xip", "xstage2.xin",
-         "xhold.xdwr", "xhold.xdws", "xhold.xipr", "xhold.xinr", "xhold.xips", "xhold.xins")
+         "xhold.xdwr", "xhold.xdws", "xhold.xipr", "xhold.xinr", "xhold.xips", "xhold.xins",
+         "xcsa.xipp", "xcsa.xipn", "xstage2.xipp", "xstage2.xipn",
+         "xbias.xia1p", "xbias.xia1n", "xbias.xia2p", "xbias.xia2n", "xbias.xia3p", "xbias.xia3n")
 
 # INPUT PAIR GATE CURRENT
 GATES = {"in": "xcsa.xmp1", "ref": "xcsa.xmp2"}

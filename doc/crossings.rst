@@ -59,9 +59,10 @@ mismatch samples, and writes every line that signoff printed, failures included,
 Results
 -------
 
-The table below was made by ``make crossings`` on commit 95ad35c, on the schematic netlists. Rows
-not shown (the other held-node paths, the stage-2 operating point, enc_stretch) behave like the
-ones shown.
+The table below was made by ``make crossings`` on commit 3bacb2b, on the schematic netlists (the
+circuits of that commit are those of 890f85e). Rows not shown (the other held-node paths, the
+stage-2 operating point, enc_stretch) behave like the ones shown. "No figure" means that the
+bench ran but gave no value, which ``signoff`` counts as a failure.
 
 .. list-table::
    :header-rows: 1
@@ -72,57 +73,65 @@ ones shown.
      - ff_hot_low_supply
      - ss_cold_bcs
    * - enc (e- rms, limit 250)
-     - 316 (missed)
-     - 310 (missed)
-     - 341 (missed)
-     - 276 (missed)
+     - 233
+     - no figure (transient time step too small near 0.3 us, at the RST node)
+     - 246
+     - no figure (noise operating point with the CSA output at 0 V)
    * - enc_5pf_stretch (e- rms)
-     - 995
-     - 731
-     - 1136
-     - 858
+     - 551
+     - no figure
+     - 587
+     - no figure
    * - enc_operating_point_csa (mV)
-     - 7.0
-     - -11.4
-     - -5.9
-     - 8.6
-   * - enc_path_in (%)
-     - 0.0017
-     - 0.0029
-     - 0.012
-     - 0.0002
+     - 8.5
+     - no figure
+     - -2.6
+     - no figure
    * - phase_margin_stage2 (deg)
-     - 90.5
-     - 91.1
-     - 90.0
-     - 90.5
+     - 92.8
+     - 95.0
+     - 93.0
+     - 93.4
    * - pedestal, nominal (mV)
-     - -0.014
-     - -1.48
-     - -0.85
-     - 0.026
+     - -0.28
+     - -0.69
+     - -0.36
+     - 0.057
    * - bias_startup (us)
      - 1.94
-     - 8.47
-     - 1.83
-     - 2.85
+     - 8.34
+     - 2.41
+     - 2.90
    * - startup_slow_ramp (us)
      - 0
-     - 8.47
+     - 8.34
      - 0
-     - 2.85
+     - 2.90
    * - startup_held_supply (us)
      - 1.94
-     - 2.47
-     - 1.83
-     - 1.85
+     - 5.49
+     - 2.41
+     - 1.89
+   * - ready_time (us, limit 10)
+     - 24.7 (missed, 1 ms ramp)
+     - 10.1 (missed, held supply)
+     - 4.21
+     - 5.73
 
-We note three things:
+What the runs show, and what is open (each is on the pending list under ``crossings``):
 
-- The enc row misses at every crossing, as it does at the judged corners. The 1.08 V fast corner
-  is the worst at 341 e-.
-- Start-up at ff, -20 C and 1.32 V with wcs passives takes 8.5 us, the closest to the 10 us limit
-  of any run.
-- startup_slow_ramp reads 0 us at both hot crossings with bcs passives, as it does at ss_hot in
-  the judged runs. A start-up time of zero on a 1 ms ramp is not credible, so that figure of the
-  startup bench needs a look before it is trusted.
+- enc is met where it gives a figure, 246 e- at ff, 85 C and 1.08 V, as close to the limit as
+  at ff_hot.
+- At the two cold crossings the enc bench gives no figure. At ss, -20 C with bcs passives its
+  noise operating point, solved after the transient and the switch changes, lands with the
+  CSA output at 0 V; the same operating point solved alone in a copy of the deck lands at
+  0.41 V, so the bench's sequence of operating points picks a second solution. At ff, -20 C
+  with wcs passives the transient stops on a time step too small near 0.3 us at the RST node.
+  Neither is mended yet; the bench fails there, as a check that cannot run must.
+- ready_time misses at two crossings. With the 1 ms ramp at ss, 85 C and bcs passives a block
+  current is still more than 2% from its final value 24.7 us after the supply reaches 95% of
+  its value, while the supply itself still rises; with the held supply at ff, -20 C and wcs
+  passives the channel is ready after 10.1 us, POR falling after 5.5 us. Not mended yet.
+- startup_slow_ramp reads 0 us at both hot crossings with bcs passives, as it does at ss_hot
+  in the judged runs, which means the bias is within 2% before the supply is valid on that
+  ramp.

@@ -130,8 +130,8 @@ Second stage and sample-and-hold
   turned off at the RST2 falling edge, when the stage leaves reset, and kicked NOUT by 6 mV,
   which was still settling at the SHR edge. With a 12 kohm output filter the reset sample
   missed at ss_hot (settle_reset 0.204% FS). Fix: the boost removed; the stage slews back
-  within RST2 without it (settle_reset 0.013% and overload_recovery 0.11% FS in the runs
-  below).
+  within RST2 without it (settle_reset 0.013% FS at ss_hot and overload_recovery 0.107% FS
+  at ss_cold, signoff sim on commit 890f85e).
 - **Output filter of a narrow transmission gate.** Narrowing the gate of the output filter to
   0.5 and 1 um cut enc at ff_hot from 274 to 260 e-, but its resistance rises at ss_cold near
   the reset level, and settle_reset went from 0.070 to 0.296% FS there. Fix: a 15 kohm rppd
@@ -156,11 +156,14 @@ Whole channel
   ss_cold). Cause: after a large event the second stage slews back for most of the 300 ns of
   RST2 and has not settled when RST2 falls. After three times full scale at ss_hot V2 starts
   from the bottom rail and is still 23 mV off at the SHR edge (overload_recovery 0.71% FS).
-  Not fixed yet; the rows are pending.
-- **ENC of 369 to 473 e- against 250 (open).** The second stage adds 210 to 360 e- because its
+  Fixed by the corrected settled value (design review F3), RST2 rising 10 ns after the SHS
+  falling edge of the period before and held to 400 ns, and the second stage without its reset
+  boost: settle_reset_pct is at most 0.016% FS and overload_recovery at most 0.107% FS
+  (signoff sim, schematic, commit 890f85e).
+- **ENC of 369 to 473 e- against 250 (first cut).** The second stage adds 210 to 360 e- because its
   source degeneration halves the pair's transconductance, so its folding sources and mirror
-  count four times. The input pair adds 210 to 280 e- and the bias 90 to 140 e-. Not fixed
-  yet; the row is pending.
+  count four times. The input pair adds 210 to 280 e- and the bias 90 to 140 e-. The attempts
+  below brought it under the limit.
 - **Low-noise second stage that does not recover from an overload (first ENC attempt,
   withdrawn).** Commit 141ea3d drops the degeneration, moves the Miller capacitor to N1 with a
   7.5 kohm zero, adds a 6 pF load on V2, RC-filtered bias gates, fold clamps, a class-AB
@@ -179,3 +182,23 @@ Whole channel
   with RST low, where IN and the stage-2 input have no DC path, so the amplifiers sat at a
   rail and most devices read as out of saturation. Fix: the margins are read from a short
   transient, at the end of reset and with a full-scale charge, in both ranges.
+- **ENC above 250 e- at ff_hot after the block rework (attempts two to four).** With the
+  undegenerated second stage, the degenerated CSA sinks and mirror and the filtered bias lines,
+  the enc bench gave 236 e- at tt, 204 at ss_cold, 247 at ss_hot and 275 e- at ff_hot, where the
+  input pair alone was 237 e- (channel white noise 158, 1/f 142, induced gate 74, gate-current
+  shot 73 at 349 pA) and the CSA sink resistors 68 e-. Each attempt below was run on a copy of
+  the ff_hot enc run of ``signoff sim`` with one change, and the settling and overload rows on
+  copies of the events and modes runs at ss_hot and ss_cold.
+
+  - Attempt 2, a 5 pF capacitor on the sink gate line: 273 e-. Not kept.
+  - Attempt 3, a longer closed-loop pole of the second stage (Miller capacitor 6.2 pF from
+    5.4 pF): 265 e-; with 6.0 pF and a 12 kohm output filter the overload recovery at ss_cold
+    rose to 0.36% FS. Not kept.
+  - Attempt 4, a second pole after the loop: the output filter between NOUT and V2 made
+    slower. A narrow transmission gate gave 260 e- but broke the reset sample at ss_cold
+    (above, second stage); rppd resistors of 6, 12, 15 and 20 kohm with the 4 pF gave 264,
+    252, 246 and 238 e-. 20 kohm missed overload_recovery (0.83% FS at ss_cold) and 12 kohm
+    missed settle_reset at ss_hot until the reset boost was removed. Kept: 15 kohm, shorted
+    while RST2 is high, without the boost. ``signoff sim`` on commit 890f85e gives enc of 209,
+    183, 225 and 246 e- (tt, ss_cold, ss_hot, ff_hot), every row met, with 4 e- of room at
+    ff_hot, not the 38 e- the plan keeps for extraction.

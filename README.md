@@ -34,69 +34,76 @@ Two techniques set the design apart:
 | IN | detector node, held at VREF1 (0.40 V), electrons in |
 | RANGE | 1: 20 mV/fC (15 fC full scale), 0: 2 mV/fC (150 fC full scale) |
 | RST | high resets the CSA with the range capacitor connected and holds VREF1 on the reference gate |
-| RST2 | high resets the second stage; falls 150 ns after RST |
+| RST2 | high resets the second stage; rises 10 ns after the SHS falling edge of the period before and falls 250 ns after RST |
 | SHR, SHS | high tracks the reset and the signal level; each holds on its falling edge |
 | OUTR, OUTS | held levels, each for a 1 pF load |
 
-At 500 kS/s a period is RST 0 to 150 ns, RST2 0 to 300 ns, SHR 320 to 730 ns, charge from
+At 500 kS/s a period is RST 0 to 150 ns, RST2 from 10 ns after the previous SHS falling edge to 400 ns, SHR 320 to 730 ns, charge from
 760 ns, SHS 800 to 1950 ns, and both outputs valid from 1950 to 2320 ns.
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), from the spec checks
-of `signoff run signoff/bazca.toml` on the committed sources, at the four corners of the
-specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 85 C,
-wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). The ENC figures are `.noise` estimates
-shaped by the CDS transfer, and leave out the 31 e- of hold-capacitor kTC that `.noise` cannot
-see. The first table holds the specification's rows, the second the project's own.
+Every figure below is from the schematic netlists (no block is drawn yet), from `signoff sim
+signoff/bazca.toml BENCH --corner CORNER`, one bench at one corner, on commit 890f85e (the
+circuits as committed here), at the four corners of the specification: tt (1.2 V, 27 C),
+ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_hot (1.32 V,
+85 C, bcs passives). The mismatch rows ran 30 fixed-seed samples. The ENC figures are `.noise`
+estimates at OUTS shaped by the CDS transfer, and leave out the 31 e- of hold-capacitor kTC
+that `.noise` cannot see. The first table holds the specification's rows, the second the
+project's own. The CI run of `signoff run` judges the same rows.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| enc | ≤ 250 | 377 | 374 | 473 | 369 | e- rms |
-| enc_stretch | ≤ 150 (stretch) | 377 | 374 | 473 | 369 | e- rms |
-| enc_5pf_stretch | ≤ 400 (stretch) | 910 | 701 | 862 | 1205 | e- rms |
-| gain_high | 18 to 22 | 19.9 | 18.2 | 18.1 | 21.8 | mV/fC |
-| gain_low | 1.8 to 2.2 | 1.99 | 1.82 | 1.82 | 2.19 | mV/fC |
-| inl_high | ≤ 0.5 | 0.0062 | 0.043 | 0.0575 | 0.0357 | % FS |
-| inl_low | ≤ 0.5 | 0.0729 | 0.0298 | 0.0565 | 0.0057 | % FS |
+| enc | ≤ 250 | 209 | 183 | 225 | 246 | e- rms |
+| enc_stretch | ≤ 150 (stretch) | 209 | 183 | 225 | 246 | e- rms |
+| enc_5pf_stretch | ≤ 400 (stretch) | 478 | 390 | 461 | 601 | e- rms |
+| gain_high | 18 to 22 | 19.82 | 18.16 | 18.11 | 21.78 | mV/fC |
+| gain_low | 1.8 to 2.2 | 1.985 | 1.818 | 1.814 | 2.182 | mV/fC |
+| inl_high | ≤ 0.5 | 0.0079 | 0.021 | 0.050 | 0.011 | % FS |
+| inl_low | ≤ 0.5 | 0.068 | 0.014 | 0.051 | 0.014 | % FS |
 | events_typical | ≥ 100 | 100 | – | – | – | events |
 | events | ≥ 100 | 100 | 100 | 100 | 100 | events |
-| settling | ≤ 0.2 | 0.211 | 0.648 | 0.292 | 0.127 | % FS |
-| supply_current | ≤ 450 | 338 | – | – | – | uA |
-| phase_margin_high | ≥ 55 | 90.7 | 91.2 | 91 | 90.3 | deg |
-| phase_margin_low | ≥ 55 | 96.7 | 98.4 | 97.4 | 95 | deg |
-| phase_margin_stage2 | ≥ 55 | 90.7 | 90.8 | 90.7 | 90 | deg |
-| bias_startup | ≤ 10 | 3.31 | 3.43 | 2.66 | 2.38 | us |
-| pedestal (mean ± 3σ of 30 samples) | -5 to 5 | -0.84 to 0.64 | -0.83 to 0.59 | -0.99 to 0.60 | -0.84 to 0.88 | mV |
+| settling | ≤ 0.2 | 0.0097 | 0.059 | 0.151 | 0.016 | % FS |
+| supply_current | ≤ 450 | 415 | – | – | – | uA |
+| phase_margin_high | ≥ 55 | 89.7 | 90.0 | 90.1 | 89.3 | deg |
+| phase_margin_low | ≥ 55 | 89.6 | 89.0 | 89.6 | 90.0 | deg |
+| phase_margin_stage2 | ≥ 55 | 94.0 | 94.2 | 93.8 | 93.2 | deg |
+| bias_startup | ≤ 10 | 4.40 | 3.56 | 2.69 | 2.81 | us |
+| pedestal (worst of \|mean\| + 3σ, 30 samples, both ranges) | -5 to 5 | -1.25 | -1.09 | -1.65 | -1.94 | mV |
 
 ![OUTR minus OUTS against charge, 100 events at tt](doc/events_tt.png)
 
 The plot is drawn by `make events` from the tt run of the events bench (schematic).
 
-Unmet: enc at every corner, settling (0.21% FS at tt, 0.65% at ss_cold, 0.29% at ss_hot),
-and the project's settling_reset and overload_recovery rows at the slow corners. The model and
-its agreement row, the drawn charge amplifier and two of the planted faults are not built yet.
-Each stands in `signoff/pending` with its reason. The planted start-up fault
-(`tests/faults/bias_startup.patch`) is run by `signoff run` and must fail bias_startup.
+Every row of the specification is met at every corner on the schematic, except the enc stretch
+goals. The enc row keeps only 1.6% of room at ff_hot, where the extracted charge amplifier must
+still pass it. The model and its agreement row, the drawn charge amplifier and two of the
+planted faults are not built yet, and the crossings found three failures
+(`doc/crossings.rst`). Each stands in `signoff/pending` with its reason. The planted start-up
+fault (`tests/faults/bias_startup.patch`) is run by `signoff run` and must fail bias_startup.
 
 Project rows:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| phase_margin_reset | ≥ 55 | 71.7 | 77.7 | 78.2 | 68.4 | deg |
-| enc_operating_point_csa | -50 to 50 | -1.06 | 11.2 | 9.49 | -18 | mV |
-| enc_operating_point_stage2 | -50 to 50 | -0.785 | -1.16 | -1.27 | -0.0208 | mV |
-| enc_path_in | ≤ 1 | 0.000835 | 0.000111 | 0.000697 | 0.00918 | % |
-| enc_path_reference | ≤ 1 | 6.92e-05 | 7.77e-06 | 5.23e-05 | 0.000913 | % |
-| enc_path_compensation | ≤ 1 | 1.77e-06 | 2.03e-06 | 1.6e-06 | 2.78e-06 | % |
-| enc_path_stage2 | ≤ 1 | 0.000109 | 1.51e-05 | 0.000489 | 0.00217 | % |
-| enc_path_stage2_reference | ≤ 1 | 0.000108 | 1.41e-05 | 0.000488 | 0.00217 | % |
-| startup_slow_ramp | ≤ 10 | 3.31 | 3.43 | 0 | 2.38 | us |
-| startup_held_supply | ≤ 10 | 2.11 | 2.65 | 2.66 | 1.78 | us |
-| settling_reset | ≤ 0.2 | 0.211 | 0.446 | 0.292 | 0.092 | % FS |
-| settling_signal | ≤ 0.2 | 0.00536 | 0.00935 | 0.0452 | 0.00253 | % FS |
-| overload_recovery | ≤ 0.2 | 0.0296 | 0.16 | 0.713 | 0.00669 | % FS |
-| range_change | ≤ 0.2 | 0.0141 | 0.0191 | 0.0339 | 0.00777 | % FS |
+| phase_margin_reset | ≥ 55 | 66.3 | 70.4 | 72.7 | 64.7 | deg |
+| phase_margin_low_full_scale | ≥ 55 | 89.3 | 86.9 | 87.4 | 90.0 | deg |
+| gain_high_mismatch (mean ± 3σ, 30 samples) | 18 to 22 | – | – | 18.03 | 21.87 | mV/fC |
+| gain_low_mismatch (mean ± 3σ, 30 samples) | 1.8 to 2.2 | – | – | 1.809 | 2.190 | mV/fC |
+| enc_operating_point_csa | -50 to 50 | 2.0 | 12.2 | 10.6 | -11.3 | mV |
+| enc_operating_point_stage2 | -50 to 50 | -1.03 | -0.90 | -0.96 | -1.32 | mV |
+| enc_path_in | ≤ 1 | 0.00015 | 0.000025 | 0.00019 | 0.0012 | % |
+| enc_path_reference | ≤ 1 | 0.00022 | 0.000032 | 0.00023 | 0.0020 | % |
+| enc_path_compensation | ≤ 1 | 2.2e-07 | 3.8e-08 | 2.2e-07 | 1.8e-06 | % |
+| enc_path_stage2 | ≤ 1 | 0.00034 | 0.000057 | 0.0021 | 0.0048 | % |
+| enc_path_stage2_reference | ≤ 1 | 0.00034 | 0.000057 | 0.0021 | 0.0048 | % |
+| startup_slow_ramp | ≤ 10 | 3.31 | 3.56 | 0 | 2.45 | us |
+| startup_held_supply | ≤ 10 | 4.40 | 2.69 | 2.69 | 2.81 | us |
+| ready_time | ≤ 10 | 7.09 | 8.69 | 6.83 | 5.45 | us |
+| settling_reset | ≤ 0.2 | 0.0097 | 0.0056 | 0.013 | 0.016 | % FS |
+| settling_signal | ≤ 0.2 | 0.00023 | 0.059 | 0.151 | 0.0073 | % FS |
+| overload_recovery | ≤ 0.2 | 0.019 | 0.107 | 0.0061 | 0.010 | % FS |
+| range_change | ≤ 0.2 | 0.013 | 0.011 | 0.016 | 0.010 | % FS |
 
 ## Running it
 
@@ -140,6 +147,7 @@ at every corner given, so `--samples 0` leaves them out of a quick run of a tran
 | `benches/` | ngspice testbenches, and `patterns/` with the seeded phase and charge sources and their generator |
 | `bazca/` | raw-file reader, measurement code (gain fit, INL, settling, CDS-weighted ENC), post scripts, headroom target |
 | `sizing/` | gm/ID and switch-table generators and their tables |
+| `crossings/` | the crossing corners, a configuration outside `signoff/` so that CI does not run it |
 | `signoff/` | the sign-off configuration, its copy of the locked limits, and `pending` |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design failures, plots |
