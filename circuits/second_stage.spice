@@ -51,13 +51,14 @@ XCM NFO NOUT cap_cmim w=60u l=60u                             ; 5.4 pF, closed-l
 * V2 takes NOUT through a low-pass outside the loop, a second pole of about
 * 60 ns at tt after the closed-loop pole. It cuts the noise bandwidth at the
 * output pin more than a longer closed-loop pole would, for the same settling
-* at the SHS edge: ENC at ff_hot went from 274 to 246 e-. XBYN and XBYP short
+* at the SHS edge: the enc bench on the schematic at ff_hot went from 274 to
+* 246 e- (signoff sim). XBYN and XBYP short
 * XRO while RST2 is high, so after an overload V2 comes back from the rail with
 * NOUT and not through XRO. They open with the reset switch.
 XRO NOUT V2 VSS rppd w=0.5u l=28.1u                           ; 15 kohm
 XCL V2 VSS cap_cmim w=51.6u l=51.6u                           ; 4 pF
-XBYN NOUT RST2 V2 VSS sg13_lv_nmos w=4u l=0.5u                ; bypass, about 1.5 kohm with XBYP
-XBYP NOUT RST2B V2 VDD sg13_lv_pmos w=8u l=0.5u
+XBYN NOUT RST2 V2 VSS sg13_lv_nmos w=4u l=0.5u                ; bypass, 5.6 kohm at its weakest (ss_hot, make headroom)
+XBYP NOUT RST2B V2 VDD sg13_lv_pmos w=8u l=0.5u               ; PMOS half, 18 kohm at its weakest (ss_cold)
 
 * OVERLOAD CLAMP
 * With NOUT at the bottom rail the loop saturates, and N1 would rise to the top
