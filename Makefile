@@ -10,7 +10,7 @@ EVENTS_RUN := $(EVENTS_OUT)/spec/events/tt
 # Post scripts run as "python3" under signoff, so the environment comes first on PATH.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup patterns tables events pytest signoff test headroom crossings clean
+.PHONY: setup patterns tables layout events pytest signoff test headroom crossings clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt
@@ -29,9 +29,18 @@ tables: $(VENV)/ready
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/switches.py
 
+# LAYOUT
+# The charge amplifier's GDS is drawn from its netlist by a script; no GDS is committed.
+GDS := build/gds/charge_amplifier.gds
+
+$(GDS): layout/charge_amplifier.py circuits/charge_amplifier.spice $(VENV)/ready
+	$(PYTHON) layout/charge_amplifier.py $@
+
+layout: $(GDS)
+
 # MAIN JOB: 100 events at typical
 # A missed row makes signoff exit non-zero, so the status is kept until the plot is drawn.
-events: patterns
+events: patterns layout
 	@$(SIGNOFF) sim signoff/bazca.toml events --corner tt 2>&1 | tee build/events_tt.log; status=$${PIPESTATUS[0]}; \
 	$(PYTHON) -m bazca.plot_events $(EVENTS_RUN)/events.raw build/events_tt.png || exit 1; \
 	echo; echo "Rows missed at tt:"; grep -E "^row .*(missed|not measured)" build/events_tt.log || echo "none"; \
@@ -41,7 +50,7 @@ events: patterns
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: patterns
+signoff: patterns layout
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -53,7 +62,7 @@ test: pytest signoff
 headroom: $(VENV)/ready
 	$(PYTHON) -m bazca.headroom
 
-crossings: patterns
+crossings: patterns layout
 	$(PYTHON) -m bazca.crossings
 
 clean:

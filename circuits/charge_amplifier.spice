@@ -45,8 +45,8 @@ XRPD PR PCAS VSS rppd w=0.5u l=58u                          ; 30 kohm, 150 mV
 * The pair runs at gm/ID 20 (gmid_pmos.csv, L=0.5). With 1/f and gate current
 * noise counted, the ENC rises steadily as Cgg goes from Cdet/3 to Cdet (L from
 * 0.5 to 0.8 um at the same gm/ID), so Cgg is set at the low end, 0.67 pF.
-XMP1 FOLD1 IN TAIL TAIL sg13_lv_pmos w=280u l=0.5u ng=35    ; see above
-XMP2 FOLD2 REFG TAIL TAIL sg13_lv_pmos w=280u l=0.5u ng=35  ; matches XMP1
+XMP1 FOLD1 IN TAIL TAIL sg13_lv_pmos w=280u l=0.5u ng=40    ; see above
+XMP2 FOLD2 REFG TAIL TAIL sg13_lv_pmos w=280u l=0.5u ng=40  ; matches XMP1
 
 * FOLDED CASCODE
 * Each sink is 23 units over a 780 ohm source resistor, one unit more than half
@@ -131,15 +131,4 @@ XISN RSTB RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XILP RSTLATE RSTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XILN RSTLATE RSTB VSS VSS sg13_lv_nmos w=0.3u l=2u
 
-* WIRE LOADS
-CWIN IN VSS 20f                                             ; wire load
-CWOUT VOUT VSS 30f                                          ; wire load
-CWOUT1 OUT1 VSS 10f                                         ; wire load
-CWF1 FOLD1 VSS 10f                                          ; wire load
-CWF2 FOLD2 VSS 10f                                          ; wire load
-CWTAIL TAIL VSS 20f                                         ; wire load
-CWREFG REFG VSS 10f                                         ; wire load
-CWLOW LOWCAP VSS 10f                                        ; wire load
-CWCX COMPX VSS 20f                                          ; wire load
-CWPB PBIAS VSS 20f                                          ; wire load
 .ends charge_amplifier
