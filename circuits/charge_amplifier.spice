@@ -83,19 +83,21 @@ XSCR COMPX RANGEB VOUT VSS sg13_lv_nmos w=10u l=0.5u ng=2
 XSCS COMPX RSTLATE VOUT VSS sg13_lv_nmos w=10u l=0.5u ng=2
 
 * FEEDBACK
-* Every feedback capacitor is a 1.14 um strip, so the perimeter term is the
-* same share of Cf in both ranges. Each strip is 103 fF, not 100 fF, which puts
-* the channel gain midway between its ss_hot (wcs) and ff_hot (bcs) values.
-XCFH IN VOUT cap_cmim w=1.14u l=57.66u                      ; Cf_hi
-XCFL1 IN LOWCAP cap_cmim w=1.14u l=57.66u
-XCFL2 IN LOWCAP cap_cmim w=1.14u l=57.66u
-XCFL3 IN LOWCAP cap_cmim w=1.14u l=57.66u
-XCFL4 IN LOWCAP cap_cmim w=1.14u l=57.66u
-XCFL5 IN LOWCAP cap_cmim w=1.14u l=57.66u
-XCFL6 IN LOWCAP cap_cmim w=1.14u l=57.66u
-XCFL7 IN LOWCAP cap_cmim w=1.14u l=57.66u
-XCFL8 IN LOWCAP cap_cmim w=1.14u l=57.66u
-XCFL9 IN LOWCAP cap_cmim w=1.14u l=57.66u
+* Every feedback capacitor is a 1.52 um strip, the narrowest whose top plate
+* meets the TopMetal1 width, so the perimeter term is the same share of Cf in
+* both ranges. The lengths are centred on the extracted layout, whose wiring
+* adds about 9 fF across Cf_hi and 49 fF across the low-range feedback, for
+* equal room at ss_hot (wcs) and ff_hot (bcs).
+XCFH IN VOUT cap_cmim w=1.52u l=40.86u                      ; Cf_hi
+XCFL1 IN LOWCAP cap_cmim w=1.52u l=42.77u
+XCFL2 IN LOWCAP cap_cmim w=1.52u l=42.77u
+XCFL3 IN LOWCAP cap_cmim w=1.52u l=42.77u
+XCFL4 IN LOWCAP cap_cmim w=1.52u l=42.77u
+XCFL5 IN LOWCAP cap_cmim w=1.52u l=42.77u
+XCFL6 IN LOWCAP cap_cmim w=1.52u l=42.77u
+XCFL7 IN LOWCAP cap_cmim w=1.52u l=42.77u
+XCFL8 IN LOWCAP cap_cmim w=1.52u l=42.77u
+XCFL9 IN LOWCAP cap_cmim w=1.52u l=42.77u
 
 * RANGE SWITCHES
 * The range switches sit between the low-range strips and VOUT, so their gate

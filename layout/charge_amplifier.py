@@ -1,15 +1,3 @@
-"""Draws the charge amplifier (circuits/charge_amplifier.spice) on SG13G2.
-
-The devices are the kit's PCells, made by KLayout and taken over by gdstk as
-fixed cells. The cell is a stack of rows. Every row has a wiring channel above
-it, where each net of the row has one Metal4 track. A pin reaches its track by
-a Metal3 riser (Metal5 from a capacitor plate), and a net that is used in
-several channels, or is a port, runs up a Metal3 trunk left of the rows, where
-its port label sits.
-
-    python layout/charge_amplifier.py build/gds/charge_amplifier.gds
-"""
-
 import os
 import sys
 import tempfile
@@ -17,7 +5,7 @@ import tempfile
 import gdstk
 
 # LAYERS (layer, datatype)
-ACTIV, GATPOLY, CONT, NWELL, NBURIED = (1, 0), (5, 0), (6, 0), (31, 0), (32, 0)
+GATPOLY, CONT, NWELL, NBURIED, TEXT = (5, 0), (6, 0), (31, 0), (32, 0), (63, 0)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 VIA1, VIA2, VIA3, VIA4, TVIA1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 LABEL_TYPE = 25
@@ -30,9 +18,8 @@ PORTS = "VDD VSS IN VOUT VREF1 RST RANGE IBIAS POR".split()
 RISER_W = 0.30      # Metal3 and Metal5 risers, 0.20 minimum
 RISER_PITCH = 0.80
 TRACK_W = 0.40      # Metal4 tracks
-TRACK_PITCH = 1.00
 POWER_W = 1.00      # VDD and VSS tracks and trunks
-TRUNK_PITCH = 1.20
+TRUNK_PITCH = 2.00  # wide, against coupling along the trunks
 SLOT_GAP = 1.50     # between device slots in a row
 TAP = 1.00          # well and substrate taps, square (an ntap1 under 1 um fails NBL.a)
 ROW_GAP = 1.50      # between a row's top and its first track
@@ -111,13 +98,9 @@ def make_pcells(requests):
         flat.flatten()
         if key == "ntap1":                          # its buried-layer box fails NBL.a beside a PMOS well
             flat.filter([NBURIED], remove=True)
+        flat.filter([TEXT], remove=True)            # device annotations, no port among them
         result[key] = flat
     return result
-
-
-def bbox(cell):
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    return x0, y0, x1, y1
 
 
 # NETLIST
@@ -192,11 +175,11 @@ class Mos:
         rect(top, GATPOLY, gates[0] - 0.1, ay + wf + 0.40, gates[-1] + l + 0.1, ay + wf + 0.72)
         rect(top, M1, x + 0.2, ay + wf + 0.43, gates[-1] + l / 2 + 0.13, ay + wf + 0.69)
         ys, yd, yg = ay - 0.65, ay + wf / 2, ay + wf + 0.56
-        taps += [(self.s, x + 0.4, ys, 0), (self.d, x + 1.2, yd, 1), (self.g, x + 2.0, yg, 0)]
+        taps += [(self.s, x + 0.4, ys, 0), (self.g, x + 1.2, yg, 0), (self.d, x + 2.0, yd, 1)]
         # wide devices get more risers along their bars
         for xk in [ax + k * 20.0 for k in range(1, int(active // 20.0) + 1)]:
             if xk + 1.8 < ax + active:
-                taps += [(self.s, xk, ys, 0), (self.d, xk + 0.8, yd, 1), (self.g, xk + 1.6, yg, 0)]
+                taps += [(self.s, xk, ys, 0), (self.g, xk + 0.8, yg, 0), (self.d, xk + 1.6, yd, 1)]
         # body tap on the right; a wide PMOS gets more well taps below its
         # source bar, since no P+ may lie 20 um from a well tie
         tx = ax + active + 0.6
@@ -288,25 +271,28 @@ class Tap:
 
 
 # PLACEMENT
+# The cell is a stack of rows, each with a wiring channel above it where every
+# net of the row has one Metal4 track. A pin rises to its track on Metal3
+# (Metal5 from a capacitor plate), and a net used in several channels runs on a
+# Metal3 trunk left of the rows.
 # Rows from the bottom. The input pair is four units a device, placed A B B A
-# A B B A between dummies, so that both devices share one centroid; the reset
-# switches of IN and REFG sit beside it.
+# A B B A between dummies, so that both devices share one centroid.
 
 PAIR_UNITS = 4
 ROWS = [
-    # sink bias, matched sinks, cascodes, output sink, switches and logic (NMOS)
-    "XMNBC XMNB XMNA XMNL3 XMN1 XMN2 XMC1 XMC2 XMON XSCR XSCS XSRANGE XSRR "
-    "XIRN XISN XILN XIPN",
-    # resistors, each straight segments in series
-    "XRF XRNB XRN XRL3 XRPR XRPD XRS1 XRS2 XRM1 XRM2 XRSO XRZ TAP",
+    # sink bias, matched sinks, cascodes, output sink and logic (NMOS)
+    "XMNBC XMNB XMNA XMNL3 XMN1 XMN2 XMC1 XMC2 XMON XIRN XISN XILN XIPN",
+    # resistors, each straight segments in series, and the bias filter capacitor
+    "XRF XCF XRNB XRN XRL3 XRPR XRPD XRS1 XRS2 XRM1 XRM2 XRSO TAP",
     # PMOS in the VDD well: bias mirror, tail, cascode bias, top mirror, output
-    "XMPB XMPT XMPL2 XMPL1 XMPLC XSF XMPR XMPM1 XMPM2 XMPC1 XMPC2 XMO XSRANGEP "
+    "XMPB XMPT XMPL2 XMPL1 XMPLC XSF XMPR XMPM1 XMPM2 XMPC1 XMPC2 XMO "
     "XIRP XISP XILP XIPP",
-    # input pair in its own well on TAIL, and the IN and REFG reset switches
-    "DUMMY XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2 XMP1 DUMMY XSRST XSREF",
-    # feedback strips, compensation, reference hold and bias filter capacitors
-    "XCFH XCFL1 XCFL2 XCFL3 XCFL4 XCFL5 XCFL6 XCFL7 XCFL8 XCFL9 XCINJ XCHOLD "
-    "XCCH XCCX XCF",
+    # front end: compensation, range switches, feedback strips, the IN reset
+    # switch, the pair in its own well on TAIL, and the reference hold, so that
+    # IN, REFG, LOWCAP and COMPX stay inside the top channel
+    "XCCX XSCR XSCS XRZ XCCH XSRR XSRANGE XSRANGEP "
+    "XCFL1 XCFL2 XCFL3 XCFL4 XCFL5 XCFL6 XCFL7 XCFL8 XCFL9 XCFH XCINJ XSRST "
+    "DUMMY XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2 XMP1 DUMMY XSREF XCHOLD",
 ]
 
 # Outermost trunk first: IN has only VSS beside it.
@@ -332,8 +318,20 @@ def element(name, devices):
     return Mos(name, model, nets, size)
 
 
+# Tracks from the bottom of a channel. IN lies next to the row and VSS, VOUT at
+# the top, and the held nodes have quiet neighbours.
+TRACK_ORDER = ["IN", "VSS", "REFG", "VREF1", "RST", "RSTB", "RANGE", "RANGEB", "LOWCAP",
+               "RSTLATE", "COMPX", "ZERO"]
+LAST_TRACKS = ["VDD", "VOUT"]
+CLEARANCE = {"IN": 2.0, "LOWCAP": 2.0}     # more space each side, against load and coupling
+
+
 def track_order(net):
-    return (net != "IN", net != "VSS", net == "VOUT", net)
+    if net in TRACK_ORDER:
+        return (0, TRACK_ORDER.index(net), net)
+    if net in LAST_TRACKS:
+        return (2, LAST_TRACKS.index(net), net)
+    return (1, 0, net)
 
 
 def draw(netlist, out):
@@ -353,17 +351,21 @@ def draw(netlist, out):
     tracks = {}                                     # net: [track y in each channel]
     spans = []
     for row in rows:
-        x, height, taps = 0.0, 0.0, []
-        for e in row:
-            w, h, t = e.draw(top, cells, x, y)
-            x, height, taps = x + w + SLOT_GAP, max(height, h), taps + t
+        # every element hangs from the row's top edge, to keep the risers short
+        heights = [e.draw(gdstk.Cell("trial"), cells, 0.0, 0.0)[1] for e in row]
+        height = max(heights)
+        x, taps = 0.0, []
+        for e, h in zip(row, heights):
+            w, h, t = e.draw(top, cells, x, y + height - h)
+            x, taps = x + w + SLOT_GAP, taps + t
         check_risers(taps)
         cursor = y + height + ROW_GAP
         ty = {}
         for net in sorted({t[0] for t in taps}, key=track_order):
             width = POWER_W if net in POWER else TRACK_W
+            cursor += CLEARANCE.get(net, 0.0)
             ty[net] = cursor + width / 2
-            cursor += width + 0.6
+            cursor += width + 0.6 + CLEARANCE.get(net, 0.0)
         for net, tx, yy, level in taps:
             if level <= 1:
                 stack(top, level, 2, tx, yy)
@@ -378,8 +380,8 @@ def draw(netlist, out):
             tracks.setdefault(net, []).append(yt)
         y = cursor + ROW_GAP
 
-    # trunks: every port, and every net in more than one channel
-    trunk_nets = [n for n in tracks if n in PORTS or len(tracks[n]) > 1]
+    # trunks: every net in more than one channel
+    trunk_nets = [n for n in tracks if len(tracks[n]) > 1]
     trunk_nets.sort(key=lambda n: (TRUNK_ORDER.index(n) if n in TRUNK_ORDER else 99, n))
     trunk_x, cursor = {}, -1.0
     for net in trunk_nets:
@@ -392,6 +394,8 @@ def draw(netlist, out):
         if net in trunk_x:
             x0 = trunk_x[net]
             stack(top, 2, 3, x0, yt)
+        elif net in PORTS:                          # a port in one channel is labelled on its track
+            top.add(gdstk.Label(net, (x0, yt), layer=M4[0], texttype=LABEL_TYPE))
         rect(top, M4, x0 - 0.2, yt - width / 2, x1 + 0.2, yt + width / 2)
     for net, tx in trunk_x.items():
         width = POWER_W if net in POWER else TRACK_W
@@ -400,7 +404,7 @@ def draw(netlist, out):
             y1 = y + 2.0
             top.add(gdstk.Label(net, (tx, y1 - 0.5), layer=M3[0], texttype=LABEL_TYPE))
         rect(top, M3, tx - width / 2, y0 - 0.2, tx + width / 2, y1)
-    lost = [p for p in PORTS if p not in trunk_x]
+    lost = [p for p in PORTS if p not in tracks]
     if lost:
         raise SystemExit(f"ports with no device: {lost}")
 
