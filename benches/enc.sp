@@ -113,14 +113,15 @@ alter vrstlow dc = -supply
 alter vrst2low dc = -supply
 
 * OPERATING POINT AND SWITCH CONDUCTANCES
-* enc_probes.inc is written from the device table in bazca/devices.py and
-* fills the list $probes.
+* enc_probes.inc is written into the run folder by bazca/enc_bench.py from the
+* device table in bazca/devices.py, and fills the list $probes. Each probe is
+* the sum over the fingers of a device in the extracted charge amplifier.
 op
 let op_vcsa = v(xchannel.vcsa)
 let op_v2 = v(xchannel.v2)
 set opplot = $curplot
 setplot $results
-.include benches/patterns/enc_probes.inc
+.include enc_probes.inc
 let op_vcsa = {$opplot}.op_vcsa
 let op_v2 = {$opplot}.op_v2
 settype notype op_vcsa op_v2

@@ -78,6 +78,24 @@ def test_signal_half_counts_twice_and_upstream_gets_the_cds_weight(monkeypatch):
     assert powers["xchannel.xcsa.xmp1.nsg13_lv_pmos"] < 1e-3 * powers["xchannel.xhold.xmfs.nsg13_lv_pmos"]
 
 
+def test_fingers_are_credited_to_their_schematic_device():
+    names = {"xcsa.xmp1": ["xcsa.x8", "xcsa.x27"], "xcsa.xsrst": ["xcsa.x259"]}
+    powers = {"xchannel.xcsa.x8.nsg13_lv_pmos": 1.0, "xchannel.xcsa.x27.nsg13_lv_pmos": 2.0,
+              "xchannel.xcsa.x259.nsg13_lv_nmos": 0.5, "xchannel.xcsa.x270.nr1": 0.25, "rleak": 0.125}
+    credited = enc.credited(powers, names)
+    assert credited == {"xchannel.xcsa.xmp1.nsg13_lv_pmos": 3.0, "xchannel.xcsa.xsrst.nsg13_lv_nmos": 0.5,
+                        "xchannel.xcsa.x270.nr1": 0.25, "rleak": 0.125}
+    keys = [f"xchannel.{name}" for name in devices.listed()] + list(credited)
+    groups = enc.assign_groups(keys)
+    assert groups["xchannel.xcsa.xmp1.nsg13_lv_pmos"] == "input_pair"
+    assert groups["xchannel.xcsa.x270.nr1"] == "csa_other"
+
+
+def test_schematic_names_are_credited_to_themselves():
+    powers = {"xchannel.xcsa.xmp1.nsg13_lv_pmos": 1.0, "xchannel.xstage2.xsr.nsg13_lv_nmos": 2.0}
+    assert enc.credited(powers, {"xcsa.xmp1": ["xcsa.xmp1"]}) == powers
+
+
 def test_devices_that_do_not_sum_to_the_total_fail():
     plot = noise_plot({"n.xchannel.xcsa.xmp1.nsg13_lv_pmos": 1e-9})
     plot.vectors["onoise_spectrum"] = plot.vectors["onoise_spectrum"] * 2

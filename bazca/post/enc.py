@@ -89,6 +89,22 @@ def weighted_powers(plot):
     return powers
 
 
+def credited(powers, names):
+    """Powers with every extracted device's share moved to the schematic device that it is a finger of.
+
+    `names` gives the simulated instances of each schematic device, as paths below the channel
+    ({xcsa.xmp1: [xcsa.x8, ...]}); keys of other devices are kept.
+    """
+    owners = {f"xchannel.{finger}.": f"xchannel.{name}." for name, fingers in names.items() for finger in fingers}
+    result = {}
+    for key, power in powers.items():
+        prefix = ".".join(key.split(".")[:3]) + "."
+        if prefix in owners:
+            key = owners[prefix] + key[len(prefix):]
+        result[key] = result.get(key, 0.0) + power
+    return result
+
+
 def gain_v_per_electron(name, node):
     """Volts per electron collected at IN, from the transfer of an AC current."""
     plot = read_raw(run_folder() / name)[0]
@@ -124,7 +140,8 @@ def density_checks(failures):
             failures.append(f"{name} is {ratio:.3f}, so a noise source does not make its density")
 
 
-def main():
+def main(names):
+    """Figures of the run in $SIGNOFF_DIR; `names` as for credited."""
     devices.check(Path(ROOT))
     failures = []
     operating_point(failures)
@@ -133,6 +150,7 @@ def main():
     # OUTPUT PIN
     gain = gain_v_per_electron("enc_gain.raw", "outs")
     enc, powers = enc_e("enc_noise.raw", gain)
+    powers = credited(powers, names)
     total = sum(powers.values())
 
     # HELD-NODE PATHS
@@ -157,7 +175,3 @@ def main():
     emit("enc_v2_e", enc_e("enc_noise_v2.raw", gain_v_per_electron("enc_gain.raw", "xchannel.v2"))[0])
     emit("enc_hs_e", enc_e("enc_noise_hs.raw", gain_v_per_electron("enc_gain.raw", "xchannel.xhold.hs"))[0])
     emit("enc_5pf_e", enc_e("enc_noise_5pf.raw", gain_v_per_electron("enc_gain_5pf.raw", "outs"))[0])
-
-
-if __name__ == "__main__":
-    main()
