@@ -1,6 +1,6 @@
 """Device names that the measurement code relies on, as instance paths below the channel.
 
-Every name here must exist in circuits/, or the pattern generator and the post scripts stop.
+Every name here must exist in circuits/, or the enc bench and the post scripts stop.
 """
 
 from bazca.netlist import MOS, channel_cells, devices

@@ -14,9 +14,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 
-from bazca import devices                                        # noqa: E402
-from bazca.constants import FULL_SCALE, POWER_UP_RESET, ROOT     # noqa: E402
-from bazca.netlist import channel_cells, devices as leaf_devices  # noqa: E402
+from bazca.constants import FULL_SCALE, POWER_UP_RESET  # noqa: E402
 
 SEED = 500_2026
 EDGE = 2e-9
@@ -246,30 +244,11 @@ def pedestal_pattern():
     return pattern
 
 
-def write_probes():
-    """Operating-point probes of the enc bench, from the device table in bazca/devices.py."""
-    models = leaf_devices(channel_cells(ROOT))
-    devices.check(ROOT)
-    lines = ["* enc bench probes, written by benches/patterns/make_patterns.py from bazca/devices.py"]
-    names = []
-    for name in sorted({member for path in devices.HELD_PATHS.values() for member in path}):
-        vector = devices.probe_vector("gds", name)
-        lines.append(f"let {vector} = {devices.mos_probe(name, models, 'gds')}")
-        names.append(vector)
-    for name in sorted(devices.GATES.values()):
-        vector = devices.probe_vector("ige", name)
-        lines.append(f"let {vector} = {devices.mos_probe(name, models, 'ige')}")
-        names.append(vector)
-    lines.append(f"set probes = ( {' '.join(names)} )")
-    (HERE / "enc_probes.inc").write_text("\n".join(lines) + "\n")
-
-
 def main():
     rng = np.random.default_rng(SEED)
     for pattern in (events_pattern(rng), transfer_pattern("high"), transfer_pattern("low"), modes_pattern(),
                     pedestal_pattern()):
         write(pattern)
-    write_probes()
 
 
 if __name__ == "__main__":

@@ -133,11 +133,17 @@ Other targets, outside CI:
 | `make headroom` | every transistor's margin of Vds over its saturation voltage at each corner, and each switch's on-resistance where its gate drive is least (its source highest against the supply) |
 | `make crossings` | each block's shortest bench at the crossing corners of `crossings/bazca.toml`, into `build/crossings/` (see `doc/crossings.rst`) |
 | `make tables` | the gm/ID and switch tables |
-| `make patterns` | the benches' phase and charge sources, the schedules, and the enc bench's probes |
+| `make patterns` | the benches' phase and charge sources and the schedules |
 
 While working, one bench runs at one corner with
 `signoff sim signoff/bazca.toml BENCH --corner CORNER -j 1`. Rows with mismatch samples are run
 at every corner given, so `--samples 0` leaves them out of a quick run of a transfer bench.
+
+The enc bench names devices of the charge amplifier, whose extracted netlist numbers every finger
+anew. It is therefore a command (`bazca/enc_bench.py`) and not a deck. The command finds the
+fingers of each named device by model, gate, body and channel nets, writes the probes and the deck
+from `benches/enc.sp` into the run folder, runs ngspice there and credits each finger's noise to
+its schematic device. On the schematic every device maps to itself.
 
 ## Files
 
@@ -145,7 +151,7 @@ at every corner given, so `--samples 0` leaves them out of a quick run of a tran
 |---|---|
 | `circuits/` | the four leaf blocks (`charge_amplifier`, `second_stage`, `sample_hold`, `bias`) and `channel`, the top level |
 | `benches/` | ngspice testbenches, and `patterns/` with the seeded phase and charge sources and their generator |
-| `bazca/` | raw-file reader, measurement code (gain fit, INL, settling, CDS-weighted ENC), post scripts, headroom target |
+| `bazca/` | raw-file reader, measurement code (gain fit, INL, settling, CDS-weighted ENC), post scripts, the enc bench's command, headroom target |
 | `sizing/` | gm/ID and switch-table generators and their tables |
 | `crossings/` | the crossing corners, a configuration outside `signoff/` so that CI does not run it |
 | `signoff/` | the sign-off configuration, its copy of the locked limits, and `pending` |
