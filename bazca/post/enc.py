@@ -167,11 +167,12 @@ def main(names):
         emit(f"share_{group}_pct", power / total * 100)
         emit(f"enc_{group}_e", np.sqrt(power) / gain)
 
-    if failures:
-        sys.exit("; ".join(failures))
-
+    # TOTALS
+    # A failed check voids the run only after every figure is printed, so the log shows what it rests on.
     emit("gain_uv_per_e", gain * 1e6)
     emit("enc_e", enc)
     emit("enc_v2_e", enc_e("enc_noise_v2.raw", gain_v_per_electron("enc_gain.raw", "xchannel.v2"))[0])
     emit("enc_hs_e", enc_e("enc_noise_hs.raw", gain_v_per_electron("enc_gain.raw", "xchannel.xhold.hs"))[0])
     emit("enc_5pf_e", enc_e("enc_noise_5pf.raw", gain_v_per_electron("enc_gain_5pf.raw", "outs"))[0])
+    if failures:
+        sys.exit("; ".join(failures))
