@@ -9,7 +9,7 @@ from pathlib import Path
 
 from bazca import devices
 from bazca.constants import ROOT
-from bazca.extracted import device_map
+from bazca.extracted import device_map, wiring_ff
 from bazca.netlist import devices as leaf_devices, parse, subcircuits
 from bazca.post import enc
 
@@ -140,6 +140,9 @@ def main():
     for line in dict.fromkeys(line.strip() for line in log.splitlines()):
         if FIGURE.fullmatch(line):
             print(line, flush=True)
+    lines = netlist.read_text().splitlines()
+    for net in ("in", "refg"):
+        print(f"{net}_wiring_ff = {wiring_ff(lines, 'charge_amplifier', net):.4g}", flush=True)
     enc.main(names)
 
 

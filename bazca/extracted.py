@@ -47,3 +47,20 @@ def device_map(schematic, extracted, names):
                            "has no device in the extracted netlist")
         found[name] = fingers
     return found
+
+
+def wiring_ff(lines, cell, net):
+    """Total wiring capacitance on `net` in subcircuit `cell` of a netlist's lines, in fF (0 for a schematic)."""
+    inside, total = False, 0.0
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("c") and len(words) >= 4 and net in (words[1].lower(), words[2].lower()):
+            total += float(words[3]) * 1e15
+    return total

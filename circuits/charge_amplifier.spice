@@ -4,7 +4,7 @@
 * BIAS
 * PMOS mirror unit: 5 um by 1 um at 2.5 uA, gm/ID 14 (gmid_pmos.csv, L=1).
 XMPB IBIAS IBIAS VDD VDD sg13_lv_pmos w=20u l=1u ng=4       ; 10 uA, four units
-XMPT TAIL PBIAS VDD VDD sg13_lv_pmos w=430u l=1u ng=86      ; 215 uA
+XMPT TAIL PBIAS VDD VDD sg13_lv_pmos w=430u l=1u ng=43      ; 215 uA
 XMPL2 NCAS PBIAS VDD VDD sg13_lv_pmos w=10u l=1u ng=2       ; 5 uA
 
 * The sink reference must track the tail, because the cascode branch current
@@ -45,8 +45,8 @@ XRPD PR PCAS VSS rppd w=0.5u l=58u                          ; 30 kohm, 150 mV
 * The pair runs at gm/ID 20 (gmid_pmos.csv, L=0.5). With 1/f and gate current
 * noise counted, the ENC rises steadily as Cgg goes from Cdet/3 to Cdet (L from
 * 0.5 to 0.8 um at the same gm/ID), so Cgg is set at the low end, 0.67 pF.
-XMP1 FOLD1 IN TAIL TAIL sg13_lv_pmos w=280u l=0.5u ng=40    ; see above
-XMP2 FOLD2 REFG TAIL TAIL sg13_lv_pmos w=280u l=0.5u ng=40  ; matches XMP1
+XMP1 FOLD1 IN TAIL TAIL sg13_lv_pmos w=280u l=0.5u ng=20    ; see above
+XMP2 FOLD2 REFG TAIL TAIL sg13_lv_pmos w=280u l=0.5u ng=20  ; matches XMP1
 
 * FOLDED CASCODE
 * Each sink is 23 units over a 780 ohm source resistor, one unit more than half

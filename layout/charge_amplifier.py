@@ -278,14 +278,16 @@ class Tap:
 # Rows from the bottom. The input pair is four units a device, placed A B B A
 # A B B A between dummies, so that both devices share one centroid.
 
-PAIR_UNITS = 4
+# Matched devices drawn as units, each placed A B B A (A B B A A B B A for the
+# pair) so that both halves of a pair share one centroid
+UNITS = {"XMP1": 4, "XMP2": 4, "XMPM1": 2, "XMPM2": 2, "XMPC1": 2, "XMPC2": 2, "XMC1": 2, "XMC2": 2}
 ROWS = [
     # sink bias, matched sinks, cascodes, output sink and logic (NMOS)
-    "XMNBC XMNB XMNA XMNL3 XMN1 XMN2 XMC1 XMC2 XMON XIRN XISN XILN XIPN",
+    "XMNBC XMNB XMNA XMNL3 XMN1 XMN2 XMC1 XMC2 XMC2 XMC1 XMON XIRN XISN XILN XIPN",
     # resistors, each straight segments in series, and the bias filter capacitor
     "XRF XCF XRNB XRN XRL3 XRPR XRPD XRS1 XRS2 XRM1 XRM2 XRSO TAP",
     # PMOS in the VDD well: bias mirror, tail, cascode bias, top mirror, output
-    "XMPB XMPT XMPL2 XMPL1 XMPLC XSF XMPR XMPM1 XMPM2 XMPC1 XMPC2 XMO "
+    "XMPB XMPT XMPL2 XMPL1 XMPLC XSF XMPR XMPM1 XMPM2 XMPM2 XMPM1 XMPC1 XMPC2 XMPC2 XMPC1 XMO "
     "XIRP XISP XILP XIPP",
     # front end: compensation, range switches, feedback strips, the IN reset
     # switch, the pair in its own well on TAIL, and the reference hold, so that
@@ -308,8 +310,11 @@ def element(name, devices):
         unit = {"w": size["w"] / size["ng"] * 2, "l": size["l"], "ng": 2}
         return Mos("DUMMY", model, [nets[2]] * 4, unit)    # every terminal on TAIL
     model, nets, size = devices[name]
-    if name in ("XMP1", "XMP2"):
-        unit = {"w": size["w"] / PAIR_UNITS, "l": size["l"], "ng": size["ng"] // PAIR_UNITS}
+    if name in UNITS:
+        units = UNITS[name]
+        if size["ng"] % units:
+            raise SystemExit(f"{name} has {size['ng']} fingers, which do not split into {units} units")
+        unit = {"w": size["w"] / units, "l": size["l"], "ng": size["ng"] // units}
         return Mos(name, model, nets, unit)
     if model == "cap_cmim":
         return Cap(name, model, nets, size)
@@ -337,10 +342,10 @@ def track_order(net):
 def draw(netlist, out):
     devices = read_netlist(netlist)
     rows = [[element(name, devices) for name in row.split()] for row in ROWS]
-    placed = {e.name for row in rows for e in row if hasattr(e, "name")}
-    missing = set(devices) - placed
-    if missing:
-        raise SystemExit(f"devices not placed: {sorted(missing)}")
+    placed = [name for row in ROWS for name in row.split() if name in devices]
+    wrong = [name for name in devices if placed.count(name) != UNITS.get(name, 1)]
+    if wrong:
+        raise SystemExit(f"devices placed a wrong number of times: {wrong}")
     requests = {e.key: e.request for row in rows for e in row}
     requests["ntap1"] = ("ntap1", {"w": f"{TAP:g}u", "l": f"{TAP:g}u"})
     requests["ptap1"] = ("ptap1", {"w": f"{TAP:g}u", "l": f"{TAP:g}u"})

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from bazca.extracted import device_map
+from bazca.extracted import device_map, wiring_ff
 from bazca.netlist import parse
 
 CASES = Path(__file__).parent / "cases"
@@ -45,3 +45,10 @@ def test_a_kept_name_on_other_nets_fails():
     moved = [(name, ["fold2", *nodes[1:]] if name == "xmp1" else nodes, model) for name, nodes, model in schematic]
     with pytest.raises(ValueError, match="xmp1"):
         device_map(schematic, moved, NAMES)
+
+
+def test_wiring_capacitance_of_one_net():
+    lines = [".subckt charge_amplifier IN VOUT VSS", "Cw0 IN VSS 2e-15", "Cw1 VOUT in 5e-16",
+             "Cw2 VOUT VSS 1e-15", ".ends", ".subckt other IN VSS", "Cw0 IN VSS 9e-15", ".ends"]
+    assert abs(wiring_ff(lines, "charge_amplifier", "in") - 2.5) < 1e-9
+    assert wiring_ff(lines, "other", "vout") == 0.0
