@@ -10,7 +10,7 @@ EVENTS_RUN := $(EVENTS_OUT)/spec/events/tt
 # Post scripts run as "python3" under signoff, so the environment comes first on PATH.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup patterns tables layout events pytest signoff test headroom crossings clean
+.PHONY: setup patterns tables layout picture events pytest signoff test headroom crossings clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt
@@ -37,6 +37,10 @@ $(GDS): layout/charge_amplifier.py circuits/charge_amplifier.spice $(VENV)/ready
 	$(PYTHON) layout/charge_amplifier.py $@
 
 layout: $(GDS)
+
+# The layout picture in doc/ is committed; this target draws it again.
+picture: $(GDS)
+	$(PYTHON) layout/picture.py $(GDS) doc/charge_amplifier_layout.png
 
 # MAIN JOB: 100 events at typical
 # A missed row makes signoff exit non-zero, so the status is kept until the plot is drawn.

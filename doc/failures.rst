@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while building the channel, with its cause and its fix. Figures are from
-schematic runs of the block benches or of ``signoff sim`` at the corner named.
+Each failure met while building the channel, with its cause and its fix. Figures up to the
+layout section are from schematic runs of the block benches or of ``signoff sim`` at the corner named.
 
 Bias
 ----
@@ -202,3 +202,44 @@ Whole channel
     while RST2 is high, without the boost. ``signoff sim`` on commit 890f85e gives enc of 209,
     183, 225 and 246 e- (tt, ss_cold, ss_hot, ff_hot), every row met, with 4 e- of room at
     ff_hot, not the 38 e- the plan keeps for extraction.
+
+Charge amplifier layout
+-----------------------
+
+Figures in this section are from ``signoff extract`` of ``signoff/charge_amplifier.toml``
+(Magic, capacitance only) and from ``signoff sim signoff/bazca.toml BENCH --corner CORNER`` with
+the charge amplifier extracted.
+
+- **TM1.a on every 1.14 um feedback strip.** The MIM PCell draws its top plate 0.12 um wider
+  than the MIM, so a 1.14 um strip has a 1.26 um TopMetal1 plate against the 1.64 um minimum.
+  Widening the plate by hand put 2.6 fF of TopMetal1 fringe from IN onto each strip's bottom
+  plate. Fix: strips of 1.52 um, the narrowest whose own plate meets the rule. Strips of the
+  second stage are still 1.14 um wide and must change the same way when it is drawn.
+- **NBL.a beside every PMOS well tie.** The ntap1 PCell carries a buried-layer box that forms
+  narrow notches against the PMOS well. Fix: 1 um ties with that box removed; the tie is still
+  a well contact for LVS.
+- **LU.a on the tail device.** No P+ may lie 20 um from a well tie, and the 120 um tail had one
+  tie at its end. Fix: ties under the source bar every 20 um of a wide PMOS.
+- **Gain 17 to 19% low, reset step of 132 mV and ENC of 324 e- in the first extracted cut.**
+  Every device sat at the bottom of its row, so its risers ran up to 45 um side by side. The
+  range switches' VOUT and LOWCAP risers put 15 fF between the two nets, and LOWCAP floats
+  on the 927 fF of low-range strips in the high range, so nearly all of it acted as feedback
+  capacitance (gain_high 15.07 mV/fC at ss_hot). The IN reset switch's risers put 5 fF from IN
+  to VOUT and 4.9 fF from IN to RSTB, which stepped the CSA output by 132 mV when reset opened
+  (enc_operating_point_csa 131 mV at tt), and coupling along the pair's risers raised the CSA's
+  other devices to 60% of the output noise. Fix: every element hangs from the top of its row,
+  the gate riser sits between the source and drain risers, the front end (compensation, range
+  switches, strips, IN reset switch, pair and reference hold) shares one row so that IN,
+  REFG, LOWCAP and COMPX stay in one channel, and IN and LOWCAP get 2 um of clearance.
+  LOWCAP to VOUT fell to 3.9 fF, IN to VOUT to 2.9 fF, IN to RSTB to 1.0 fF, and the enc bench
+  gave 208 e- at tt with vcsa_op_error_mv 12.6.
+- **Gains off centre on the extracted cell.** With 103 fF strips the extracted gains were 17.13
+  and 20.42 mV/fC (high, ss_hot and ff_hot) and 1.772 and 2.126 mV/fC (low). The wiring across
+  the feedback is fixed, so it does not scale with the MIM corners. Fix: Cf_hi re-centred to
+  1.52 by 40.86 um and the low-range strips to 1.52 by 42.77 um, for equal room at ss_hot and
+  ff_hot: 18.22 and 21.71 mV/fC, 1.816 and 2.178 mV/fC.
+- **Extracted runs about four times slower than the schematic.** Magic writes one device for
+  each finger (354 at first), and the events bench at tt took 9.7 minutes against about 2.
+  Fix: the tail drawn with 43 fingers of 10 um and the pair with 20 of 14 um, 271 devices in
+  all.
+

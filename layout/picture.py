@@ -1,8 +1,3 @@
-"""Draws a PNG of a GDS with the kit's layer colours.
-
-    python layout/picture.py build/gds/charge_amplifier.gds doc/charge_amplifier_layout.png
-"""
-
 import os
 import sys
 
@@ -16,6 +11,8 @@ def main(gds, png):
     view.load_layout(gds, True)
     properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
     view.load_layer_props(properties)
+    view.set_config("text-visible", "false")
+    view.set_config("background-color", "#ffffff")
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, WIDTH, HEIGHT)
