@@ -78,7 +78,7 @@ XRSO SO VSS VSS rppd w=8u l=89.6u                           ; 3 kohm, one unit r
 * COMPENSATION
 XRZ OUT1 ZERO VSS rppd w=1u l=24u                           ; 6.3 kohm, Miller zero in the left half plane
 XCCH ZERO VOUT cap_cmim w=33.61u l=33.61u                   ; 1.7 pF, high range crosses near 3 MHz
-XCCX ZERO COMPX cap_cmim w=36.46u l=36.46u                  ; 2 pF more in the low range and in reset
+XCCX ZERO COMPX cap_cmim w=42u l=42u                        ; 2.65 pF more in the low range and in reset, for 55 degrees in reset on the extracted cell at ff_hot
 XSCR COMPX RANGEB VOUT VSS sg13_lv_nmos w=10u l=0.5u ng=2
 XSCS COMPX RSTLATE VOUT VSS sg13_lv_nmos w=10u l=0.5u ng=2
 

@@ -185,8 +185,10 @@ Each finding below has the fix that the design now carries and the run or test t
      - The gain rows had 0.6 to 0.9% of room, and MIM mismatch was not run.
      - blocks the gain rows after extraction
      - Gain centred between ss_hot and ff_hot; 30 mismatch samples at ss_hot and ff_hot in two
-       project rows. Re-centring Cf_hi on the extracted netlist comes with the drawn CSA.
-     - transfer benches, ``gain_high_mismatch``, ``gain_low_mismatch``
+       project rows. Cf_hi and the low-range strips re-centred on the extracted netlist, with
+       the IN and VOUT tracks apart and IN given clearance in the layout.
+     - transfer benches and ``gain_high_mismatch``, ``gain_low_mismatch`` on the extracted CSA;
+       the planted layout fault ``in_beside_vout``
    * - F8
      - The modes figures were divided by the nominal full scale.
      - figure too low at ss

@@ -240,6 +240,22 @@ the charge amplifier extracted.
   ff_hot: 18.22 and 21.71 mV/fC, 1.816 and 2.178 mV/fC.
 - **Extracted runs about four times slower than the schematic.** Magic writes one device for
   each finger (354 at first), and the events bench at tt took 9.7 minutes against about 2.
-  Fix: the tail drawn with 43 fingers of 10 um and the pair with 20 of 14 um, 271 devices in
-  all.
+  Fix, in part: the tail drawn with 43 fingers of 10 um and the pair with 20 of 14 um, 271
+  devices in all. The whole CI run on commit ee8b9f6 took 29 minutes on 8 cores, against 23 on
+  the schematic. The wider pair fingers cost about 3 e- of ENC at ff_hot (243.5 with 40
+  fingers, 247.0 with 20, each with the layout of its day).
+- **phase_margin_reset of 52.4 degrees at ff_hot and 54.7 at tt on the extracted cell.** The
+  CI run on commit ee8b9f6 missed the row, against 64.7 degrees or more on the schematic. In
+  reset the loop crosses near 20 MHz, and the wiring on OUT1, the fold nodes and VOUT lowered
+  the non-dominant poles: dropping every extracted wiring capacitor from a copy of the ff_hot
+  loop run gave 64.5 degrees, dropping those of OUT1 alone 57.5, of the fold nodes 55.6 and of
+  VOUT 55.0. Attempts, each on the ff_hot loop run:
+
+  - Attempt 1, the NMOS row moved next to the front end and the pair to the left end of the
+    front end, so that the fold tracks are short (fold wiring 145 to 110 fF): 52.6 degrees.
+  - Attempt 2, tracks 1.2 um apart instead of 0.6 and trunks on a 3 um pitch, against the
+    coupling of neighbouring tracks (OUT1 wiring 126 to 103 fF): 54.0 degrees.
+  - Attempt 3, the extra compensation capacitor of the low range and reset (XCCX) from 2.0 to
+    2.65 pF: 59.5 degrees at ff_hot and 61.6 at tt, the high range unchanged (87.1 degrees) and
+    the low range 85.4. Kept, with attempts 1 and 2.
 

@@ -19,7 +19,8 @@ RISER_W = 0.30      # Metal3 and Metal5 risers, 0.20 minimum
 RISER_PITCH = 0.80
 TRACK_W = 0.40      # Metal4 tracks
 POWER_W = 1.00      # VDD and VSS tracks and trunks
-TRUNK_PITCH = 2.00  # wide, against coupling along the trunks
+TRACK_SPACE = 1.20  # between tracks, three times the minimum, against coupling
+TRUNK_PITCH = 3.00  # wide, against coupling along the trunks
 SLOT_GAP = 1.50     # between device slots in a row
 TAP = 1.00          # well and substrate taps, square (an ntap1 under 1 um fails NBL.a)
 ROW_GAP = 1.50      # between a row's top and its first track
@@ -228,7 +229,8 @@ class Cap:
 
 class Res:
     """An rppd resistor drawn as straight segments in series, joined by
-    Metal1 at alternate ends; both ends reach a riser zone on the left."""
+    Metal1 at alternate ends. The first end rises from a zone on the left,
+    the last from its own pad."""
 
     MAX_SEGMENT = 60.0
 
@@ -274,31 +276,30 @@ class Tap:
 # The cell is a stack of rows, each with a wiring channel above it where every
 # net of the row has one Metal4 track. A pin rises to its track on Metal3
 # (Metal5 from a capacitor plate), and a net used in several channels runs on a
-# Metal3 trunk left of the rows.
-# Rows from the bottom. The input pair is four units a device, placed A B B A
-# A B B A between dummies, so that both devices share one centroid.
+# Metal3 trunk left of the rows. Rows are listed from the bottom.
 
-# Matched devices drawn as units, each placed A B B A (A B B A A B B A for the
-# pair) so that both halves of a pair share one centroid
+# Matched devices drawn as units, each pair placed A B B A (the input pair
+# A B B A A B B A between dummies) so that both halves share one centroid
 UNITS = {"XMP1": 4, "XMP2": 4, "XMPM1": 2, "XMPM2": 2, "XMPC1": 2, "XMPC2": 2, "XMC1": 2, "XMC2": 2}
 ROWS = [
-    # sink bias, matched sinks, cascodes, output sink and logic (NMOS)
-    "XMNBC XMNB XMNA XMNL3 XMN1 XMN2 XMC1 XMC2 XMC2 XMC1 XMON XIRN XISN XILN XIPN",
     # resistors, each straight segments in series, and the bias filter capacitor
     "XRF XCF XRNB XRN XRL3 XRPR XRPD XRS1 XRS2 XRM1 XRM2 XRSO TAP",
     # PMOS in the VDD well: bias mirror, tail, cascode bias, top mirror, output
     "XMPB XMPT XMPL2 XMPL1 XMPLC XSF XMPR XMPM1 XMPM2 XMPM2 XMPM1 XMPC1 XMPC2 XMPC2 XMPC1 XMO "
     "XIRP XISP XILP XIPP",
-    # front end: compensation, range switches, feedback strips, the IN reset
-    # switch, the pair in its own well on TAIL, and the reference hold, so that
-    # IN, REFG, LOWCAP and COMPX stay inside the top channel
-    "XCCX XSCR XSCS XRZ XCCH XSRR XSRANGE XSRANGEP "
-    "XCFL1 XCFL2 XCFL3 XCFL4 XCFL5 XCFL6 XCFL7 XCFL8 XCFL9 XCFH XCINJ XSRST "
-    "DUMMY XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2 XMP1 DUMMY XSREF XCHOLD",
+    # sink bias, matched sinks, cascodes, output sink and logic (NMOS)
+    "XMN1 XMN2 XMC1 XMC2 XMC2 XMC1 XMNBC XMNB XMNA XMNL3 XMON XIRN XISN XILN XIPN",
+    # front end: the reference hold, the pair in its own well on TAIL next to
+    # the trunks, the IN reset switch, the feedback strips, the range switches
+    # and the compensation, so that IN, REFG, LOWCAP and COMPX stay inside the
+    # top channel and the fold tracks stay short
+    "XSREF XCHOLD DUMMY XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2 XMP1 DUMMY "
+    "XSRST XCINJ XCFH XCFL9 XCFL8 XCFL7 XCFL6 XCFL5 XCFL4 XCFL3 XCFL2 XCFL1 "
+    "XSRANGEP XSRANGE XSRR XCCH XRZ XSCS XSCR XCCX",
 ]
 
-# Outermost trunk first: IN has only VSS beside it.
-TRUNK_ORDER = ["IN", "VSS", "REFG", "VDD"]
+# Outermost trunks first; the rest follow by name
+TRUNK_ORDER = ["VSS", "VDD"]
 POWER = {"VDD", "VSS"}
 
 
@@ -370,7 +371,7 @@ def draw(netlist, out):
             width = POWER_W if net in POWER else TRACK_W
             cursor += CLEARANCE.get(net, 0.0)
             ty[net] = cursor + width / 2
-            cursor += width + 0.6 + CLEARANCE.get(net, 0.0)
+            cursor += width + TRACK_SPACE + CLEARANCE.get(net, 0.0)
         for net, tx, yy, level in taps:
             if level <= 1:
                 stack(top, level, 2, tx, yy)

@@ -20,8 +20,8 @@ Two techniques set the design apart:
 ```
  detector            CSA                  second stage           sample and hold
  2 pF, 0.1 pA   +------------+          +--------------+        +--------------+
- IN ------------| -   Cf 103f|-- VCSA --| Cc 400f  -   |-- V2 --| SHR  1p  SF  |-- OUTR
-                |    [+ 0.93p|          |    C2 194f   |        | SHS  1p  SF  |-- OUTS
+ IN ------------| -   Cf  97f|-- VCSA --| Cc 400f  -   |-- V2 --| SHR  1p  SF  |-- OUTR
+                |    [+ 0.91p|          |    C2 194f   |        | SHS  1p  SF  |-- OUTS
         VREF1 --| + (held)   |  VREF2 --| + (held)     |        +--------------+
                 +------------+          +--------------+
                  RST  RANGE              RST2                    SHR  SHS
@@ -105,6 +105,46 @@ Project rows:
 | overload_recovery | ≤ 0.2 | 0.019 | 0.107 | 0.0061 | 0.010 | % FS |
 | range_change | ≤ 0.2 | 0.013 | 0.011 | 0.016 | 0.010 | % FS |
 
+## Layout
+
+![Charge amplifier layout, 426 by 288 um](doc/charge_amplifier_layout.png)
+
+The charge amplifier is drawn by `layout/charge_amplifier.py`, a gdstk script that reads the
+device list of `circuits/charge_amplifier.spice`, places the kit's PCells (made through
+KLayout) in four rows and wires them. Above each row lies a channel with one Metal4 track for
+each net of the row, 1.2 um apart. A pin rises to its track on Metal3, or on Metal5 from a
+capacitor plate, and a net used in more than one channel runs on a Metal3 trunk left of the
+rows. Every port is labelled on its trunk or track in the top cell. `make layout` writes
+`build/gds/charge_amplifier.gds`; no GDS is committed, and `make picture` draws the picture
+above.
+
+From the bottom, the rows hold the resistors (each drawn as straight segments in series) with
+the bias filter capacitor, the PMOS mirrors, tail and output device, the NMOS sinks, cascodes,
+bias and logic, and at the top the front end. The front end holds, from the left, the
+reference hold, the input pair, the IN reset switch, the ten feedback strips, the range
+switches and the compensation network, so IN, REFG, LOWCAP and COMPX stay inside one channel
+and the fold nodes reach the sinks over a short trunk. Layout choices that the figures depend
+on:
+
+- The input pair is drawn as four units a device, placed A B B A A B B A between dummies on
+  TAIL, in its own well. The top mirror and both cascode pairs are drawn A B B A, the sinks side
+  by side.
+- Every element hangs from the top of its row, and a device's gate riser lies between its
+  source and drain risers, so risers of a switch's two sides never run far side by side.
+- The IN and LOWCAP tracks have 2 um of clearance, IN lies next to the row and VSS, and VOUT
+  runs at the top of the channel.
+- The feedback strips are 1.52 um wide, the narrowest MIM whose own top plate meets the
+  TopMetal1 width, and their lengths are centred on the extracted cell (Cf_hi 1.52 by
+  40.86 um, the low-range strips 1.52 by 42.77 um).
+
+`signoff run signoff/charge_amplifier.toml` judges the drawn cell: the kit's DRC deck, LVS by
+Magic and netgen, and a capacitance extraction. It passes with an area of 122,585 um2 and
+2.50 pF of wiring capacitance in all, of which 82 fF is on IN and 60 fF on REFG (the enc bench
+prints both as `in_wiring_ff` and `refg_wiring_ff`). Its one row, `phase_margin_high_csa`,
+runs `benches/loop_csa.sp`: the extracted amplifier alone in the high range, with 2 pF at IN
+and a MIM of the second stage's Cc at the output. It gives 86.7, 86.8 and 84.3 degrees at tt,
+ss_hot and ff_hot against 55.
+
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models,
@@ -133,6 +173,8 @@ Other targets, outside CI:
 | `make headroom` | every transistor's margin of Vds over its saturation voltage at each corner, and each switch's on-resistance where its gate drive is least (its source highest against the supply) |
 | `make crossings` | each block's shortest bench at the crossing corners of `crossings/bazca.toml`, into `build/crossings/` (see `doc/crossings.rst`) |
 | `make tables` | the gm/ID and switch tables |
+| `make layout` | the charge amplifier's GDS (also run by `make test` and `make events`) |
+| `make picture` | the layout picture in `doc/` |
 | `make patterns` | the benches' phase and charge sources and the schedules |
 
 While working, one bench runs at one corner with
@@ -149,6 +191,7 @@ its schematic device. On the schematic every device maps to itself.
 
 | Path | Content |
 |---|---|
+| `layout/` | the charge amplifier's layout script and the picture script |
 | `circuits/` | the four leaf blocks (`charge_amplifier`, `second_stage`, `sample_hold`, `bias`) and `channel`, the top level |
 | `benches/` | ngspice testbenches, and `patterns/` with the seeded phase and charge sources and their generator |
 | `bazca/` | raw-file reader, measurement code (gain fit, INL, settling, CDS-weighted ENC), post scripts, the enc bench's command, headroom target |
