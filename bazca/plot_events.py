@@ -37,7 +37,7 @@ def main():
     full = FULL_SCALE["high"] * 1e15
     upper.plot([0, full], [offset, offset + full * gain], lw=0.8)
     upper.set_ylabel("OUTR - OUTS (mV)")
-    upper.set_title(f"100 events, high range, schematic, {corner}: {gain:.3f} mV/fC", fontsize=9)
+    upper.set_title(f"100 events, high range, CSA extracted, {corner}: {gain:.3f} mV/fC", fontsize=9)
     lower.plot(charge, output - (offset + gain * charge), ".", markersize=4)
     lower.set_ylabel("residual (mV)")
     lower.set_xlabel("charge (fC)")

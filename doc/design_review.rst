@@ -255,11 +255,28 @@ Review of the revised plan
 Results
 -------
 
-The figures below are from the schematic netlists, from ``signoff sim`` of one bench at one
-corner on commit 890f85e at the four corners of the specification (the README's table holds
-them all), from one run of ``make headroom`` on the same circuits, which reads every
-transistor's margin of Vds over its saturation voltage at the end of reset and with a
-full-scale charge, in both ranges, and from one run of ``make crossings`` (``doc/crossings.rst``).
+The figures in the list below are from the schematic netlists, from ``signoff sim`` of one
+bench at one corner on commit 890f85e at the four corners of the specification, from one run
+of ``make headroom`` on the same circuits, which reads every transistor's margin of Vds over
+its saturation voltage at the end of reset and with a full-scale charge, in both ranges, and
+from one run of ``make crossings`` (``doc/crossings.rst``).
+
+The charge amplifier has since been drawn, and the CI run on commit 40dc74a judges every row
+with it extracted (the README's tables hold all its figures). The cases that the extraction
+moved read there as follows:
+
+- F1, P1: enc is 210, 183, 224 and 247 e- (tt, ss_cold, ss_hot, ff_hot), with 82 fF of wiring
+  on IN and 60 fF on REFG. The room at ff_hot is 3 e-.
+- R4, F7, P4: Cf_hi and the low-range strips were re-centred on the extracted cell. gain_high
+  is 18.22 and 21.70 mV/fC at ss_hot and ff_hot, gain_low 1.816 and 2.178 mV/fC,
+  gain_high_mismatch 18.12 and 21.82 mV/fC, gain_low_mismatch 1.810 and 2.185 mV/fC. The
+  planted layout fault, with the output track beside IN, takes gain_high to 17.37 mV/fC at
+  ss_hot and is caught.
+- R6: phase_margin_reset fell to 52.4 degrees at ff_hot with the first extracted cell, and is
+  59.5 degrees or more after the layout and compensation changes in ``doc/failures.rst``.
+- S1: the CSA output in the ``.noise`` operating point is within 19.1 mV of its reset level.
+
+The list below is the schematic record:
 
 - R1: the follower has W/L 800 and runs at 10 uA with a cascoded source. INL is at most
   0.050% FS (high range) and 0.068% FS (low range) over the corners. The headroom run shows the

@@ -43,67 +43,72 @@ At 500 kS/s a period is RST 0 to 150 ns, RST2 from 10 ns after the previous SHS 
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), from `signoff sim
-signoff/bazca.toml BENCH --corner CORNER`, one bench at one corner, on commit 890f85e (the
-circuits as committed here), at the four corners of the specification: tt (1.2 V, 27 C),
-ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_hot (1.32 V,
-85 C, bcs passives). The mismatch rows ran 30 fixed-seed samples. The ENC figures are `.noise`
-estimates at OUTS shaped by the CDS transfer, and leave out the 31 e- of hold-capacitor kTC
-that `.noise` cannot see. The first table holds the specification's rows, the second the
-project's own. The CI run of `signoff run` judges the same rows.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 40dc74a, whose
+`signoff run signoff/bazca.toml` simulates the charge amplifier extracted from its layout
+(Magic, capacitance only) and the second stage, sample-and-hold and bias as schematics. Its
+table therefore marks every row "on the schematic"; its note names the three schematic
+blocks. The corners are those of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C,
+wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). The
+mismatch rows ran 30 fixed-seed samples. The ENC figures are `.noise` estimates at OUTS shaped
+by the CDS transfer, and leave out the 31 e- of hold-capacitor kTC that `.noise` cannot see.
+The first table holds the specification's rows, the second the project's own.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| enc | ≤ 250 | 209 | 183 | 225 | 246 | e- rms |
-| enc_stretch | ≤ 150 (stretch) | 209 | 183 | 225 | 246 | e- rms |
-| enc_5pf_stretch | ≤ 400 (stretch) | 478 | 390 | 461 | 601 | e- rms |
-| gain_high | 18 to 22 | 19.82 | 18.16 | 18.11 | 21.78 | mV/fC |
-| gain_low | 1.8 to 2.2 | 1.985 | 1.818 | 1.814 | 2.182 | mV/fC |
-| inl_high | ≤ 0.5 | 0.0079 | 0.021 | 0.050 | 0.011 | % FS |
-| inl_low | ≤ 0.5 | 0.068 | 0.014 | 0.051 | 0.014 | % FS |
+| enc | ≤ 250 | 210 | 183 | 224 | 247 | e- rms |
+| enc_stretch | ≤ 150 (stretch) | 210 | 183 | 224 | 247 | e- rms |
+| enc_5pf_stretch | ≤ 400 (stretch) | 463 | 382 | 454 | 571 | e- rms |
+| gain_high | 18 to 22 | 19.85 | 18.27 | 18.22 | 21.70 | mV/fC |
+| gain_low | 1.8 to 2.2 | 1.984 | 1.820 | 1.816 | 2.178 | mV/fC |
+| inl_high | ≤ 0.5 | 0.0081 | 0.017 | 0.054 | 0.019 | % FS |
+| inl_low | ≤ 0.5 | 0.0085 | 0.013 | 0.049 | 0.014 | % FS |
 | events_typical | ≥ 100 | 100 | – | – | – | events |
 | events | ≥ 100 | 100 | 100 | 100 | 100 | events |
-| settling | ≤ 0.2 | 0.0097 | 0.059 | 0.151 | 0.016 | % FS |
+| settling | ≤ 0.2 | 0.016 | 0.057 | 0.073 | 0.022 | % FS |
 | supply_current | ≤ 450 | 415 | – | – | – | uA |
-| phase_margin_high | ≥ 55 | 89.7 | 90.0 | 90.1 | 89.3 | deg |
-| phase_margin_low | ≥ 55 | 89.6 | 89.0 | 89.6 | 90.0 | deg |
+| phase_margin_high | ≥ 55 | 87.8 | 88.1 | 88.3 | 87.1 | deg |
+| phase_margin_low | ≥ 55 | 85.3 | 84.6 | 85.2 | 85.4 | deg |
 | phase_margin_stage2 | ≥ 55 | 94.0 | 94.2 | 93.8 | 93.2 | deg |
-| bias_startup | ≤ 10 | 4.40 | 3.56 | 2.69 | 2.81 | us |
-| pedestal (worst of \|mean\| + 3σ, 30 samples, both ranges) | -5 to 5 | -1.25 | -1.09 | -1.65 | -1.94 | mV |
+| bias_startup | ≤ 10 | 3.27 | 3.55 | 2.73 | 2.34 | us |
+| pedestal (worst of \|mean\| + 3σ, 30 samples, both ranges) | -5 to 5 | -1.05 | -0.93 | -1.56 | -1.90 | mV |
 
 ![OUTR minus OUTS against charge, 100 events at tt](doc/events_tt.png)
 
-The plot is drawn by `make events` from the tt run of the events bench (schematic).
+The plot is drawn by `make events` from the tt run of the events bench, with the charge
+amplifier extracted, on commit 40dc74a and the same circuits.
 
-Every row of the specification is met at every corner on the schematic, except the enc stretch
-goals. The enc row keeps only 1.6% of room at ff_hot, where the extracted charge amplifier must
-still pass it. The model and its agreement row, the drawn charge amplifier and two of the
-planted faults are not built yet, and the crossings found three failures
-(`doc/crossings.rst`). Each stands in `signoff/pending` with its reason. The planted start-up
-fault (`tests/faults/bias_startup.patch`) is run by `signoff run` and must fail bias_startup.
+Every row of the specification is met at every corner with the charge amplifier extracted,
+except the enc stretch goals. The enc row keeps 3 e- (1.2%) of room at ff_hot, and the gain
+rows keep about 1.2% (high range) and 0.9% (low range) at ss_hot and ff_hot. The model and
+its agreement row and the model's planted fault are not built yet, and the crossings, run on
+the schematic before the layout, found three failures (`doc/crossings.rst`). Each stands in
+`signoff/pending` with its reason. The planted start-up fault
+(`tests/faults/bias_startup.patch`) and the planted layout fault
+(`tests/faults/in_beside_vout.patch`, the output track beside the IN track) are run by
+`signoff run`; in that CI run each failed its row (bias_startup and gain_high).
 
 Project rows:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| phase_margin_reset | ≥ 55 | 66.3 | 70.4 | 72.7 | 64.7 | deg |
-| phase_margin_low_full_scale | ≥ 55 | 89.3 | 86.9 | 87.4 | 90.0 | deg |
-| gain_high_mismatch (mean ± 3σ, 30 samples) | 18 to 22 | – | – | 18.03 | 21.87 | mV/fC |
-| gain_low_mismatch (mean ± 3σ, 30 samples) | 1.8 to 2.2 | – | – | 1.809 | 2.190 | mV/fC |
-| enc_operating_point_csa | -50 to 50 | 2.0 | 12.2 | 10.6 | -11.3 | mV |
-| enc_operating_point_stage2 | -50 to 50 | -1.03 | -0.90 | -0.96 | -1.32 | mV |
-| enc_path_in | ≤ 1 | 0.00015 | 0.000025 | 0.00019 | 0.0012 | % |
-| enc_path_reference | ≤ 1 | 0.00022 | 0.000032 | 0.00023 | 0.0020 | % |
-| enc_path_compensation | ≤ 1 | 2.2e-07 | 3.8e-08 | 2.2e-07 | 1.8e-06 | % |
-| enc_path_stage2 | ≤ 1 | 0.00034 | 0.000057 | 0.0021 | 0.0048 | % |
-| enc_path_stage2_reference | ≤ 1 | 0.00034 | 0.000057 | 0.0021 | 0.0048 | % |
-| startup_slow_ramp | ≤ 10 | 3.31 | 3.56 | 0 | 2.45 | us |
-| startup_held_supply | ≤ 10 | 4.40 | 2.69 | 2.69 | 2.81 | us |
-| ready_time | ≤ 10 | 7.09 | 8.69 | 6.83 | 5.45 | us |
-| settling_reset | ≤ 0.2 | 0.0097 | 0.0056 | 0.013 | 0.016 | % FS |
-| settling_signal | ≤ 0.2 | 0.00023 | 0.059 | 0.151 | 0.0073 | % FS |
-| overload_recovery | ≤ 0.2 | 0.019 | 0.107 | 0.0061 | 0.010 | % FS |
-| range_change | ≤ 0.2 | 0.013 | 0.011 | 0.016 | 0.010 | % FS |
+| phase_margin_reset | ≥ 55 | 61.6 | 66.1 | 68.7 | 59.5 | deg |
+| phase_margin_low_full_scale | ≥ 55 | 84.8 | 81.4 | 82.0 | 85.4 | deg |
+| gain_high_mismatch (mean ± 3σ, 30 samples) | 18 to 22 | – | – | 18.12 | 21.82 | mV/fC |
+| gain_low_mismatch (mean ± 3σ, 30 samples) | 1.8 to 2.2 | – | – | 1.810 | 2.185 | mV/fC |
+| enc_operating_point_csa | -50 to 50 | 13.3 | 19.1 | 17.8 | 7.5 | mV |
+| enc_operating_point_stage2 | -50 to 50 | -1.14 | -0.71 | -0.70 | -1.74 | mV |
+| enc_path_in | ≤ 1 | 0.00010 | 0.000017 | 0.00018 | 0.00096 | % |
+| enc_path_reference | ≤ 1 | 0.00016 | 0.000023 | 0.00021 | 0.0016 | % |
+| enc_path_compensation | ≤ 1 | 1.3e-07 | 2.3e-08 | 1.8e-07 | 1.2e-06 | % |
+| enc_path_stage2 | ≤ 1 | 0.00034 | 0.000056 | 0.0021 | 0.0048 | % |
+| enc_path_stage2_reference | ≤ 1 | 0.00034 | 0.000056 | 0.0021 | 0.0048 | % |
+| startup_slow_ramp | ≤ 10 | 3.27 | 3.55 | 0 | 2.34 | us |
+| startup_held_supply | ≤ 10 | 2.19 | 2.71 | 2.73 | 1.68 | us |
+| ready_time | ≤ 10 | 7.15 | 8.75 | 6.75 | 5.34 | us |
+| settling_reset | ≤ 0.2 | 0.016 | 0.00069 | 0.010 | 0.022 | % FS |
+| settling_signal | ≤ 0.2 | 0.00097 | 0.057 | 0.073 | 0.014 | % FS |
+| overload_recovery | ≤ 0.2 | 0.019 | 0.125 | 0.0011 | 0.011 | % FS |
+| range_change | ≤ 0.2 | 0.012 | 0.0095 | 0.015 | 0.0095 | % FS |
 
 ## Layout
 
@@ -138,9 +143,9 @@ on:
   40.86 um, the low-range strips 1.52 by 42.77 um).
 
 `signoff run signoff/charge_amplifier.toml` judges the drawn cell: the kit's DRC deck, LVS by
-Magic and netgen, and a capacitance extraction. It passes with an area of 122,585 um2 and
-2.50 pF of wiring capacitance in all, of which 82 fF is on IN and 60 fF on REFG (the enc bench
-prints both as `in_wiring_ff` and `refg_wiring_ff`). Its one row, `phase_margin_high_csa`,
+Magic and netgen, and a capacitance extraction. In the CI run on commit 40dc74a it passes with
+an area of 122,585 um2 and 2.50 pF of wiring capacitance in all, of which 82 fF is on IN and
+60 fF on REFG (the enc bench prints both as `in_wiring_ff` and `refg_wiring_ff`). Its one row, `phase_margin_high_csa`,
 runs `benches/loop_csa.sp`: the extracted amplifier alone in the high range, with 2 pF at IN
 and a MIM of the second stage's Cc at the output. It gives 86.7, 86.8 and 84.3 degrees at tt,
 ss_hot and ff_hot against 55.
@@ -162,7 +167,9 @@ make events    # the main job: 100 events at typical, build/events_tt.png, and t
 make test      # Python tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make events` runs to its end when `signoff sim` misses a row. It still draws the plot, lists the
+The CI run above took 30 minutes on 8 cores, most of it in the 240 mismatch runs of the
+pedestal and gain rows on the extracted charge amplifier. `make events` runs to its end when
+`signoff sim` misses a row. It still draws the plot, lists the
 missed rows, and then exits with the status of `signoff sim`. CI runs `.ci/run`, which installs
 `python3-venv` when the plain `python3` lacks it and then runs `make test`.
 
