@@ -16,7 +16,6 @@ from bazca.post import enc
 DECK = ROOT / "benches" / "enc.sp"
 CONFIG = ROOT / "signoff" / "bazca.toml"
 CSA = "xcsa"
-KIT_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 # ngspice reads the .spiceinit of its working folder in place of the one that signoff points to,
 # so the settings of signoff's own deck runs are added to the kit's file.
@@ -103,7 +102,8 @@ def deck(header, netlist):
 
 def simulate(folder):
     """Run the deck in the run folder; returns the log."""
-    (folder / ".spiceinit").write_text(KIT_INIT.read_text() + "\n".join(SETTINGS) + "\n")
+    kit_init = setting("PDK_ROOT") / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    (folder / ".spiceinit").write_text(kit_init.read_text() + "\n".join(SETTINGS) + "\n")
     for name in RESULTS:
         (folder / name).unlink(missing_ok=True)
 

@@ -233,6 +233,11 @@ the charge amplifier extracted.
   REFG, LOWCAP and COMPX stay in one channel, and IN and LOWCAP get 2 um of clearance.
   LOWCAP to VOUT fell to 3.9 fF, IN to VOUT to 2.9 fF, IN to RSTB to 1.0 fF, and the enc bench
   gave 208 e- at tt with vcsa_op_error_mv 12.6.
+- **enc bench void on the extracted cell.** Its deck probed the gds and gate current of named
+  CSA devices, and the post grouped noise by device name, but Magic numbers every finger anew
+  (X0, X1 and so on), so ngspice stopped on the probes. Fix: the bench became a command that
+  finds each named device's fingers by model, gate, body and channel nets, writes the probes
+  into the run folder and credits each finger's noise to its device.
 - **Gains off centre on the extracted cell.** With 103 fF strips the extracted gains were 17.13
   and 20.42 mV/fC (high, ss_hot and ff_hot) and 1.772 and 2.126 mV/fC (low). The wiring across
   the feedback is fixed, so it does not scale with the MIM corners. Fix: Cf_hi re-centred to

@@ -80,12 +80,6 @@ def make_pcells(requests):
         cell = layout.cell(index)
         if cell.is_library_cell() or cell.is_pcell_variant():
             layout.convert_cell_to_static(index)
-    for cell in layout.each_cell():
-        for inst in list(cell.each_inst()):
-            target = layout.cell(inst.cell_index)
-            if target.is_proxy():
-                static = layout.convert_cell_to_static(inst.cell_index)
-                inst.cell_index = static
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     with tempfile.TemporaryDirectory() as folder:

@@ -79,8 +79,8 @@ amplifier extracted, on commit 40dc74a and the same circuits.
 
 Every row of the specification is met at every corner with the charge amplifier extracted,
 except the enc stretch goals. The enc row keeps 3 e- (1.2%) of room at ff_hot, and the gain
-rows keep about 1.2% (high range) and 0.9% (low range) at ss_hot and ff_hot. The model and
-its agreement row and the model's planted fault are not built yet, and the crossings, run on
+rows keep about 1.2% (high range) and 0.9% (low range) at ss_hot and ff_hot. The model, its
+agreement row, the model's planted fault and the datasheet are not built yet, and the crossings, run on
 the schematic before the layout, found three failures (`doc/crossings.rst`). Each stands in
 `signoff/pending` with its reason. The planted start-up fault
 (`tests/faults/bias_startup.patch`) and the planted layout fault
