@@ -76,11 +76,11 @@ def missing_options(header):
     return [word for word in wanted if word.lower() not in given]
 
 
-def deck(header, netlist):
-    """benches/enc.sp with the header and the netlist in place of its cells, and its other project files by whole path."""
+def deck(header, netlist, source=DECK):
+    """A bench deck with the header and the netlist in place of its cells, and its other project files by whole path."""
     cells = parse([netlist])
     options = missing_options(header)
-    lines = DECK.read_text().splitlines()
+    lines = source.read_text().splitlines()
     text, placed = lines[:1], False
     for line in lines[1:]:
         words = line.split()
@@ -96,21 +96,21 @@ def deck(header, netlist):
                 line = f'.include "{ROOT / path}"'
         text.append(line)
     if not placed:
-        raise KeyError(f"{DECK} includes none of the cells in {netlist}")
+        raise KeyError(f"{source} includes none of the cells in {netlist}")
     return "\n".join(text) + "\n"
 
 
-def simulate(folder):
-    """Run the deck in the run folder; returns the log."""
+def simulate(folder, name="enc.sp", results=RESULTS):
+    """Run deck `name` in `folder`; returns the log. Fails unless every file in `results` is written."""
     kit_init = setting("PDK_ROOT") / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     (folder / ".spiceinit").write_text(kit_init.read_text() + "\n".join(SETTINGS) + "\n")
-    for name in RESULTS:
-        (folder / name).unlink(missing_ok=True)
+    for result in results:
+        (folder / result).unlink(missing_ok=True)
 
     # The kit's start-up file finds its OSDI models through $PDK_ROOT/$PDK.
     environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)}
     with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "enc.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                               stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
 
@@ -118,25 +118,31 @@ def simulate(folder):
     if done.returncode or errors:
         sys.exit(f"ngspice exited with {done.returncode}: {'; '.join(errors[:3]) or 'no error line'}; "
                  f"see {folder / 'run.log'}")
-    missing = [name for name in RESULTS if not (folder / name).is_file()]
+    missing = [result for result in results if not (folder / result).is_file()]
     if missing:
         sys.exit(f"ngspice wrote no {', '.join(missing)}; see {folder / 'run.log'}")
     return text
 
 
-def main():
-    folder, header, netlist = (setting(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+def run(folder, header, netlist):
+    """The enc deck in `folder`; returns the CSA name map and the deck's log."""
     try:
         names = name_map(netlist)
         text = deck(header, netlist)
     except (KeyError, ValueError) as error:
         sys.exit(f"enc bench: {error.args[0]}")
     models = leaf_devices(subcircuits([ROOT / "circuits" / "channel.spice", netlist]))
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "enc_probes.inc").write_text(probes(names, models))
     (folder / "enc.sp").write_text(text)
+    return names, simulate(folder)
+
+
+def main():
+    folder, header, netlist = (setting(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    names, log = run(folder, header, netlist)
 
     # FIGURES OF THE DECK, THEN OF THE POST
-    log = simulate(folder)
     for line in dict.fromkeys(line.strip() for line in log.splitlines()):
         if FIGURE.fullmatch(line):
             print(line, flush=True)

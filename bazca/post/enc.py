@@ -105,21 +105,21 @@ def credited(powers, names):
     return result
 
 
-def gain_v_per_electron(name, node):
+def gain_v_per_electron(folder, name, node):
     """Volts per electron collected at IN, from the transfer of an AC current."""
-    plot = read_raw(run_folder() / name)[0]
+    plot = read_raw(folder / name)[0]
     freq = plot.scale.real
     transimpedance = np.abs(plot[f"v({node})"])
     return np.interp(GAIN_FREQUENCY, freq, transimpedance * 2 * np.pi * freq) * ELECTRON
 
 
-def enc_e(name, gain):
-    powers = weighted_powers(read_raw(run_folder() / name)[0])
+def enc_e(folder, name, gain):
+    powers = weighted_powers(read_raw(folder / name)[0])
     return np.sqrt(sum(powers.values())) / gain, powers
 
 
-def operating_point(failures):
-    levels = read_raw(run_folder() / "enc_levels.raw")[0]
+def operating_point(folder, figures, failures):
+    levels = read_raw(folder / "enc_levels.raw")[0]
     for node in ("vcsa", "v2"):
         error = float(levels[f"op_{node}"].real[0] - levels[f"level_{node}"].real[0])
         if abs(error) > LEVEL_LIMIT_V:
@@ -127,36 +127,36 @@ def operating_point(failures):
 
     for path, members in devices.HELD_PATHS.items():
         conductance = sum(float(levels[devices.probe_vector("gds", member)].real[0]) for member in members)
-        emit(f"path_{path}_gohm", 1e-9 / conductance)
+        figures[f"path_{path}_gohm"] = 1e-9 / conductance
     for gate, member in devices.GATES.items():
-        emit(f"gate_{gate}_pa", float(levels[devices.probe_vector("ige", member)].real[0]) * 1e12)
+        figures[f"gate_{gate}_pa"] = float(levels[devices.probe_vector("ige", member)].real[0]) * 1e12
 
 
-def density_checks(failures):
-    checks = read_raw(run_folder() / "enc_checks.raw")[0]
+def density_checks(folder, failures):
+    checks = read_raw(folder / "enc_checks.raw")[0]
     for name in ("leak_noise_ratio", "rppd_noise_ratio"):
         ratio = float(checks[name].real[0])
         if abs(ratio - 1.0) > DENSITY_TOLERANCE:
             failures.append(f"{name} is {ratio:.3f}, so a noise source does not make its density")
 
 
-def main(names):
-    """Figures of the run in $SIGNOFF_DIR; `names` as for credited."""
+def figures(folder, names):
+    """Figures of the enc deck's run in `folder` and the failed checks; `names` as for credited."""
     devices.check(Path(ROOT))
-    failures = []
-    operating_point(failures)
-    density_checks(failures)
+    result, failures = {}, []
+    operating_point(folder, result, failures)
+    density_checks(folder, failures)
 
     # OUTPUT PIN
-    gain = gain_v_per_electron("enc_gain.raw", "outs")
-    enc, powers = enc_e("enc_noise.raw", gain)
+    gain = gain_v_per_electron(folder, "enc_gain.raw", "outs")
+    enc, powers = enc_e(folder, "enc_noise.raw", gain)
     powers = credited(powers, names)
     total = sum(powers.values())
 
     # HELD-NODE PATHS
     for path, members in devices.HELD_PATHS.items():
         share = sum(power for key, power in powers.items() if any(matches(key, m) for m in members)) / total * 100
-        emit(f"share_{path}_pct", share)
+        result[f"share_{path}_pct"] = share
         if share > SHARE_LIMIT_PCT:
             failures.append(f"the {path} path carries {share:.2f}% of the output noise")
 
@@ -164,15 +164,25 @@ def main(names):
     groups = assign_groups(list(powers))
     for group in devices.NOISE_GROUPS:
         power = sum(powers[key] for key, owner in groups.items() if owner == group)
-        emit(f"share_{group}_pct", power / total * 100)
-        emit(f"enc_{group}_e", np.sqrt(power) / gain)
+        result[f"share_{group}_pct"] = power / total * 100
+        result[f"enc_{group}_e"] = np.sqrt(power) / gain
 
     # TOTALS
+    result["gain_uv_per_e"] = gain * 1e6
+    result["enc_e"] = enc
+    result["enc_v2_e"] = enc_e(folder, "enc_noise_v2.raw", gain_v_per_electron(folder, "enc_gain.raw", "xchannel.v2"))[0]
+    hold = gain_v_per_electron(folder, "enc_gain.raw", "xchannel.xhold.hs")
+    result["enc_hs_e"] = enc_e(folder, "enc_noise_hs.raw", hold)[0]
+    result["enc_5pf_e"] = enc_e(folder, "enc_noise_5pf.raw", gain_v_per_electron(folder, "enc_gain_5pf.raw", "outs"))[0]
+    return result, failures
+
+
+def main(names):
+    """Figures of the run in $SIGNOFF_DIR; `names` as for credited."""
+    result, failures = figures(run_folder(), names)
+
     # A failed check voids the run only after every figure is printed, so the log shows what it rests on.
-    emit("gain_uv_per_e", gain * 1e6)
-    emit("enc_e", enc)
-    emit("enc_v2_e", enc_e("enc_noise_v2.raw", gain_v_per_electron("enc_gain.raw", "xchannel.v2"))[0])
-    emit("enc_hs_e", enc_e("enc_noise_hs.raw", gain_v_per_electron("enc_gain.raw", "xchannel.xhold.hs"))[0])
-    emit("enc_5pf_e", enc_e("enc_noise_5pf.raw", gain_v_per_electron("enc_gain_5pf.raw", "outs"))[0])
+    for name, value in result.items():
+        emit(name, value)
     if failures:
         sys.exit("; ".join(failures))
