@@ -10,7 +10,7 @@ EVENTS_RUN := $(EVENTS_OUT)/spec/events/tt
 # Post scripts run as "python3" under signoff, so the environment comes first on PATH.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup patterns tables layout picture events pytest signoff test headroom crossings clean
+.PHONY: setup patterns tables layout picture events plots pytest signoff test headroom crossings clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt
@@ -49,6 +49,15 @@ events: patterns layout
 	$(PYTHON) -m bazca.plot_events $(EVENTS_RUN)/events.raw build/events_tt.png || exit 1; \
 	echo; echo "Rows missed at tt:"; grep -E "^row .*(missed|not measured)" build/events_tt.log || echo "none"; \
 	exit $$status
+
+# DATASHEET PLOTS
+# Drawn into doc/ from the run folders of a finished signoff run. RUN_NAME is how the plots name
+# that run, for example RUN_NAME="CI run of 49a538f". Without it they give the folder.
+RUNS ?= build/signoff/bazca/spec
+RUN_NAME ?=
+
+plots: $(VENV)/ready
+	$(PYTHON) -m bazca.datasheet_plots $(RUNS) doc --run-name "$(RUN_NAME)"
 
 # TESTS
 pytest: $(VENV)/ready
