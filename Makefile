@@ -10,7 +10,7 @@ EVENTS_RUN := $(EVENTS_OUT)/spec/events/tt
 # Post scripts run as "python3" under signoff, so the environment comes first on PATH.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup patterns tables layout picture events pytest signoff test headroom crossings clean
+.PHONY: setup patterns tables layout picture events pytest signoff test headroom crossings psrr clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt
@@ -68,6 +68,9 @@ headroom: $(VENV)/ready
 
 crossings: patterns layout
 	$(PYTHON) -m bazca.crossings
+
+psrr: patterns layout
+	$(PYTHON) -m bazca.psrr
 
 clean:
 	rm -rf build

@@ -33,6 +33,7 @@ NORMAL = {
 READ_DELAY = 250e-9                # both outputs read this long after the SHS falling edge
 RELEASE_DELAY = 100e-9             # CSA output read this long after the RST falling edge
 RST2_AFTER_SHS = 10e-9             # RST2 rises this long after the SHS falling edge of the period before
+PSRR_PERIODS = 50
 
 
 @dataclass
@@ -244,10 +245,17 @@ def pedestal_pattern():
     return pattern
 
 
+def psrr_pattern(range_name):
+    """Half of full scale in every period, over 100 us of reads, which hold one cycle of a 10 kHz ripple."""
+    pattern = Pattern(f"psrr_{range_name}", range_name == "high")
+    pattern.events += [normal(FULL_SCALE[range_name] / 2) for _ in range(PSRR_PERIODS)]
+    return pattern
+
+
 def main():
     rng = np.random.default_rng(SEED)
     for pattern in (events_pattern(rng), transfer_pattern("high"), transfer_pattern("low"), modes_pattern(),
-                    pedestal_pattern()):
+                    pedestal_pattern(), psrr_pattern("high"), psrr_pattern("low")):
         write(pattern)
 
 
