@@ -10,7 +10,7 @@ EVENTS_RUN := $(EVENTS_OUT)/spec/events/tt
 # Post scripts run as "python3" under signoff, so the environment comes first on PATH.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup patterns tables layout picture events plots pytest signoff test headroom crossings clean
+.PHONY: setup patterns tables layout picture events plots model-records pytest signoff test headroom crossings psrr clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt
@@ -58,6 +58,13 @@ RUN_NAME ?=
 
 plots: $(VENV)/ready
 	$(PYTHON) -m bazca.datasheet_plots $(RUNS) doc --run-name "$(RUN_NAME)"
+	$(MAKE) model-records
+
+# MODEL RECORDS
+# The full transfer, ENC against detector capacitance and against the CDS interval, from the
+# parameters that the model bench of that run wrote at each corner.
+model-records: $(VENV)/ready
+	$(PYTHON) -m bazca.model_records $(RUNS)/model doc/model_records.rst doc --run-name "$(RUN_NAME)"
 
 # TESTS
 pytest: $(VENV)/ready
@@ -77,6 +84,9 @@ headroom: $(VENV)/ready
 
 crossings: patterns layout
 	$(PYTHON) -m bazca.crossings
+
+psrr: patterns layout
+	$(PYTHON) -m bazca.psrr
 
 clean:
 	rm -rf build
