@@ -143,8 +143,8 @@ def held_charge_residue(resistance, kelvin, ts=TS):
     """Charge variance that the off path of a held node puts on it between the two samples.
 
     The path's white current noise 4kT/R, integrated over ts, gives 2kT ts/R. This holds while
-    the path's time constant is far longer than ts, which the path resistances of 100 Gohm and
-    more give every held node here.
+    the path's time constant is far longer than ts; paths of 10 Gohm and more on picofarads give
+    milliseconds.
     """
     return 2 * BOLTZMANN * kelvin * ts / resistance
 

@@ -264,3 +264,21 @@ the charge amplifier extracted.
     2.65 pF: 59.5 degrees at ff_hot and 61.6 at tt, the high range unchanged (87.1 degrees) and
     the low range 85.4. Kept, with attempts 1 and 2.
 
+
+Channel model
+-------------
+
+- **Model bench at 9 minutes a corner, with its gain lines lost.** The first level sweep ran an
+  extra operating point after each AC run. At a CSA level of 90 mV every gmin and source step
+  failed, ngspice fell back to a transient operating point, which took minutes and gave a charge
+  gain of 1.2e7 V/C, and the simulator's messages split some echoed parameter lines. Fix: the
+  levels come from the offsets that the bench sets (0 to 168 mV above the CSA reset level, 0 to
+  360 mV below the V2 reset level), each AC run makes its own operating point, no level sits at
+  90 mV, and the parameters are written to ``model_parameters.txt`` apart from the log. Any
+  ``Error`` line in the log fails the bench. The bench now takes about 3 minutes a corner.
+- **Bias noise 2 e- in the model against 24 e- in the transistor estimate (tt).** The first
+  model took the bias lines only at the CSA output, where the tail noise cancels between IN and
+  the reference gate at 2 pF. Most of the bias noise reaches OUTS through the follower sources,
+  which mirror the hold's bias line. Fix: the bias group is also taken at V2 (the second stage's
+  bias line) and at OUTS (the follower sources), each beyond what the route before it shows.
+  The model's bias lines then give 14.8 e- at tt, and its ENC 208.5 e- against 210.0 e-.
