@@ -41,6 +41,11 @@ Two techniques set the design apart:
 At 500 kS/s a period is RST 0 to 150 ns, RST2 from 10 ns after the previous SHS falling edge to 400 ns, SHR 320 to 730 ns, charge from
 760 ns, SHS 800 to 1950 ns, and both outputs valid from 1950 to 2320 ns.
 
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the pins, the timing diagram,
+the operating conditions, every figure with its minimum, typical and maximum over the corners,
+its source (model, schematic or extracted) and the run that made it, the supply current and
+ready time at each corner, the supply rejection, the area of each block, and the main curves.
+
 ## Results
 
 Every figure below is from the CI run of `.ci/run` on a clean clone of commit 40dc74a, whose
@@ -50,7 +55,10 @@ table therefore marks every row "on the schematic"; its note names the three sch
 blocks. The corners are those of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C,
 wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). The
 mismatch rows ran 30 fixed-seed samples. The ENC figures are `.noise` estimates at OUTS shaped
-by the CDS transfer, and leave out the 31 e- of hold-capacitor kTC that `.noise` cannot see.
+by the CDS transfer. They count the hold switches' share of the hold capacitors' kT/C, and the
+model adds the full 2kT/C (27 e- at tt) in its place. The model_agreement row comes from the
+model bench, run with `signoff sim` at the four corners on commit f92fae4, whose transistor
+estimate repeats the enc row of that CI run to the printed digit.
 The first table holds the specification's rows, the second the project's own.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
@@ -71,6 +79,11 @@ The first table holds the specification's rows, the second the project's own.
 | phase_margin_stage2 | ≥ 55 | 94.0 | 94.2 | 93.8 | 93.2 | deg |
 | bias_startup | ≤ 10 | 3.27 | 3.55 | 2.73 | 2.34 | us |
 | pedestal (worst of \|mean\| + 3σ, 30 samples, both ranges) | -5 to 5 | -1.05 | -0.93 | -1.56 | -1.90 | mV |
+| model_agreement (model ENC against the transistor estimate) | ≤ 20 | 0.72 | 0.60 | 0.74 | 0.60 | % |
+
+The model's own figures at the same corners are ENC 208, 182, 223 and 246 e-, gain 19.85,
+18.27, 18.22 and 21.71 mV/fC (high range) and 1.984, 1.820, 1.816 and 2.179 mV/fC (low range),
+and INL at most 0.106% FS (ss_hot), against 0.054% FS on the transistors.
 
 ![OUTR minus OUTS against charge, 100 events at tt](doc/events_tt.png)
 
@@ -79,13 +92,16 @@ amplifier extracted, on commit 40dc74a and the same circuits.
 
 Every row of the specification is met at every corner with the charge amplifier extracted,
 except the enc stretch goals. The enc row keeps 3 e- (1.2%) of room at ff_hot, and the gain
-rows keep about 1.2% (high range) and 0.9% (low range) at ss_hot and ff_hot. The model, its
-agreement row, the model's planted fault and the datasheet are not built yet, and the crossings, run on
-the schematic before the layout, found three failures (`doc/crossings.rst`). Each stands in
-`signoff/pending` with its reason. The planted start-up fault
+rows keep about 1.2% (high range) and 0.9% (low range) at ss_hot and ff_hot. The crossings, run on
+the schematic before the layout, found three failures (`doc/crossings.rst`). They stand in
+`signoff/pending`, its only entry, with their reason. The planted start-up fault
 (`tests/faults/bias_startup.patch`) and the planted layout fault
 (`tests/faults/in_beside_vout.patch`, the output track beside the IN track) are run by
-`signoff run`; in that CI run each failed its row (bias_startup and gain_high).
+`signoff run`; in that CI run each failed its row (bias_startup and gain_high). The planted
+circuit fault `tests/faults/c2_strip_length.patch` draws the second-stage feedback strips
+28.07 um long instead of 27.08 um. On a patched copy at ss_hot (`signoff sim`, commit f92fae4)
+it moves the model's gain from 18.22 to 17.58 mV/fC and its Cc/C2 from 2.067 to 1.995, and the
+transfer bench gives 17.58 mV/fC, so gain_high fails; `signoff run` runs it with the others.
 
 Project rows:
 
@@ -183,6 +199,9 @@ Other targets, outside CI:
 | `make layout` | the charge amplifier's GDS (also run by `make test` and `make events`) |
 | `make picture` | the layout picture in `doc/` |
 | `make patterns` | the benches' phase and charge sources and the schedules |
+| `make plots` | the datasheet's PNGs in `doc/` and the model records, from the run folders of a finished `signoff run` (`RUNS=`, `RUN_NAME=`) |
+| `make model-records` | `doc/model_records.rst`: the model's 1000-point transfer of both ranges at every corner, ENC against detector capacitance (0.5 to 10 pF) and against the CDS interval, from the parameters that the model bench wrote |
+| `make psrr` | supply rejection after CDS at tt and ss_hot, both ranges, 10 kHz to 1 MHz (`doc/psrr.rst`) |
 
 While working, one bench runs at one corner with
 `signoff sim signoff/bazca.toml BENCH --corner CORNER -j 1`. Rows with mismatch samples are run
@@ -194,6 +213,15 @@ fingers of each named device by model, gate, body and channel nets, writes the p
 from `benches/enc.sp` into the run folder, runs ngspice there and credits each finger's noise to
 its schematic device. On the schematic every device maps to itself.
 
+The model bench (`bazca/model_bench.py`, also a command) runs `benches/model.sp` with the same
+netlists: the loop gains and closed-loop gains of the CSA and the second stage over their output
+swing, the follower slope, the charge gain of each held node, the hold capacitance, and
+`.noise` at the CSA output (at 0.5, 2 and 10 pF), at V2 and at OUTS. From these it fits the
+parameters of `bazca/model.py`, runs the enc deck itself for the transistor estimate, prints the
+model's figures with `enc_agreement_pct`, and writes `model_parameters.json` into its run
+folder for `make model-records`. A missing or garbled parameter, or any error line of ngspice,
+fails the bench.
+
 ## Files
 
 | Path | Content |
@@ -201,9 +229,10 @@ its schematic device. On the schematic every device maps to itself.
 | `layout/` | the charge amplifier's layout script and the picture script |
 | `circuits/` | the four leaf blocks (`charge_amplifier`, `second_stage`, `sample_hold`, `bias`) and `channel`, the top level |
 | `benches/` | ngspice testbenches, and `patterns/` with the seeded phase and charge sources and their generator |
-| `bazca/` | raw-file reader, measurement code (gain fit, INL, settling, CDS-weighted ENC), post scripts, the enc bench's command, headroom target |
+| `bazca/` | raw-file reader, measurement code (gain fit, INL, settling, CDS-weighted ENC), post scripts, the enc and model benches' commands, the channel model and its records, plots, headroom, crossings, supply rejection and area scripts |
 | `sizing/` | gm/ID and switch-table generators and their tables |
 | `crossings/` | the crossing corners, a configuration outside `signoff/` so that CI does not run it |
 | `signoff/` | the sign-off configuration, its copy of the locked limits, and `pending` |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design failures, plots |
+| `doc/` | datasheet, design review table, design failures, records of the model, the crossings and the supply rejection, plots |
+| `psrr/` | the supply-rejection benches' configuration, outside `signoff/` so that CI does not run it |
