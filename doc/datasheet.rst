@@ -172,12 +172,11 @@ Min and max are over the four corners, and the typical value is tt. The sources 
 
 - **extracted**: a transistor run in which the CSA is extracted from its layout (Magic,
   capacitance only) and the second stage, sample-and-hold and bias are schematics with estimated
-  wire loads. Every figure marked so comes from the CI run of ``.ci/run`` on commit 49a538f
-  (``signoff run signoff/bazca.toml`` and ``signoff run signoff/charge_amplifier.toml``).
+  wire loads. Every figure marked so comes from the CI run of ``.ci/run`` on a clean clone of
+  commit 8752d9c (``signoff run signoff/bazca.toml`` and ``signoff run
+  signoff/charge_amplifier.toml``).
 - **model**: the channel model (``bazca/model.py``), with its parameters taken by the model bench
-  from block runs at the corner, with the CSA extracted, in ``signoff sim signoff/bazca.toml model``
-  on commit f92fae4 at the four corners. Its transistor estimate in the same run repeats the
-  extracted ENC figures of the CI run of 49a538f to the printed digit.
+  from block runs at the corner, with the CSA extracted, in the same CI run.
 
 The ENC figures are ``.noise`` estimates at OUTS while SHS tracks, weighted by the CDS transfer
 4 sin^2(pi f Ts) and divided by the gain to OUTS, because ngspice has no periodic noise analysis.
@@ -447,8 +446,7 @@ residual at 13 charges. Both are far below the 0.5% limit.
 Noise
 -----
 
-Each group's share of the ENC at 2 pF, in e- rms after CDS. The extracted column is the CI run of
-49a538f, the model column the model bench of f92fae4 at the same corner.
+Each group's share of the ENC at 2 pF, in e- rms after CDS, both from the CI run of 8752d9c.
 
 .. list-table::
    :header-rows: 1
@@ -568,7 +566,7 @@ Area
      - How it is known
    * - charge amplifier
      - 122,585 (426 by 288 um)
-     - drawn, DRC-clean and LVS-matched (CI run of 49a538f)
+     - drawn, DRC-clean and LVS-matched (CI run of 8752d9c)
    * - second stage
      - about 103,000
      - estimated
@@ -590,12 +588,12 @@ Curves
 .. image:: transfer_high.png
 .. image:: transfer_low.png
 
-Transfer and residual of both ranges at the four corners (extracted, CI run of 49a538f).
+Transfer and residual of both ranges at the four corners (extracted, CI run of 8752d9c).
 
 .. image:: enc_detector.png
 
 ENC against detector capacitance from the model, with the transistor estimate at 2 and 5 pF
-(model bench of f92fae4). Above 2 pF the ENC rises by about 85 e- a picofarad at tt. Below 1 pF
+(CI run of 8752d9c). Above 2 pF the ENC rises by about 85 e- a picofarad at tt. Below 1 pF
 the model rises again, mostly in the noise of the other CSA devices (cascodes and output stage)
 referred to IN and in the tail noise, which cancels between IN and the reference gate only when
 their capacitances match near 2 pF. No transistor run checks the model below 2 pF.
@@ -607,20 +605,20 @@ ENC against the CDS interval from the model, with the poles as simulated.
 .. image:: noise_spectrum.png
 
 CDS-weighted noise density at OUTS, referred to the input, by group, at tt and ff_hot
-(extracted, CI run of 49a538f).
+(extracted, CI run of 8752d9c).
 
 .. image:: events_waveform.png
 
 OUTR and OUTS over the 100-event run at tt, and two periods with their phases (extracted, CI
-run of 49a538f).
+run of 8752d9c).
 
 .. image:: charge_amplifier_layout.png
 
 The drawn charge amplifier.
 
 The model's full transfer (1000 points a range) and its ENC tables are in
-``doc/model_records.rst``. The plots and the record are drawn by ``make plots`` from a run
-folder of ``signoff run``.
+``doc/model_records.rst``. The plots and the record are drawn by ``make plots`` from the run
+folders of that CI run.
 
 Not covered
 -----------

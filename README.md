@@ -48,7 +48,7 @@ ready time at each corner, the supply rejection, the area of each block, and the
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 40dc74a, whose
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 8752d9c, whose
 `signoff run signoff/bazca.toml` simulates the charge amplifier extracted from its layout
 (Magic, capacitance only) and the second stage, sample-and-hold and bias as schematics. Its
 table therefore marks every row "on the schematic"; its note names the three schematic
@@ -56,9 +56,9 @@ blocks. The corners are those of the specification: tt (1.2 V, 27 C), ss_cold (1
 wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). The
 mismatch rows ran 30 fixed-seed samples. The ENC figures are `.noise` estimates at OUTS shaped
 by the CDS transfer. They count the hold switches' share of the hold capacitors' kT/C, and the
-model adds the full 2kT/C (27 e- at tt) in its place. The model_agreement row comes from the
-model bench, run with `signoff sim` at the four corners on commit f92fae4, whose transistor
-estimate repeats the enc row of that CI run to the printed digit.
+model adds the full 2kT/C (27 e- at tt) in its place. The figures of the specification's rows
+are the same, row by row, as those of the CI run on 49a538f, which had the same circuits. Both
+configurations end in SIGNOFF PASS.
 The first table holds the specification's rows, the second the project's own.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
@@ -100,8 +100,8 @@ the schematic before the layout, found three failures (`doc/crossings.rst`). The
 `signoff run`; in that CI run each failed its row (bias_startup and gain_high). The planted
 circuit fault `tests/faults/c2_strip_length.patch` draws the second-stage feedback strips
 28.07 um long instead of 27.08 um. On a patched copy at ss_hot (`signoff sim`, commit f92fae4)
-it moves the model's gain from 18.22 to 17.58 mV/fC and its Cc/C2 from 2.067 to 1.995, and the
-transfer bench gives 17.58 mV/fC, so gain_high fails; `signoff run` runs it with the others.
+it moves the model's gain from 18.22 to 17.58 mV/fC and its Cc/C2 from 2.067 to 1.995. In the CI
+run it failed gain_high (17.58 mV/fC at ss_hot), as the two other faults failed their rows.
 
 Project rows:
 
@@ -159,7 +159,7 @@ on:
   40.86 um, the low-range strips 1.52 by 42.77 um).
 
 `signoff run signoff/charge_amplifier.toml` judges the drawn cell: the kit's DRC deck, LVS by
-Magic and netgen, and a capacitance extraction. In the CI run on commit 40dc74a it passes with
+Magic and netgen, and a capacitance extraction. In the CI run on commit 8752d9c it passes with
 an area of 122,585 um2 and 2.50 pF of wiring capacitance in all, of which 82 fF is on IN and
 60 fF on REFG (the enc bench prints both as `in_wiring_ff` and `refg_wiring_ff`). Its one row, `phase_margin_high_csa`,
 runs `benches/loop_csa.sp`: the extracted amplifier alone in the high range, with 2 pF at IN
@@ -183,7 +183,7 @@ make events    # the main job: 100 events at typical, build/events_tt.png, and t
 make test      # Python tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-The CI run above took 30 minutes on 8 cores, most of it in the 240 mismatch runs of the
+The CI run above took 28.5 minutes on 8 cores, most of it in the 240 mismatch runs of the
 pedestal and gain rows on the extracted charge amplifier. `make events` runs to its end when
 `signoff sim` misses a row. It still draws the plot, lists the
 missed rows, and then exits with the status of `signoff sim`. CI runs `.ci/run`, which installs
