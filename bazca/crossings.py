@@ -5,6 +5,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from bazca.records import source_state
+
 CONFIG = Path("crossings/bazca.toml")
 OUT = Path("build/crossings")
 BENCHES = {                      # the shortest bench that holds rows of each block
@@ -64,17 +66,10 @@ def value_of(text):
     return text.split(" (")[0].strip()
 
 
-def source_state():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "circuits", "benches"], capture_output=True,
-                           text=True).stdout.strip()
-    return f"{commit or 'unknown commit'}{' with uncommitted circuit or bench changes' if dirty else ''}"
-
-
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     corners = crossing_corners()
-    log = [f"crossings of {CONFIG} on {source_state()}"]
+    log = [f"crossings of {CONFIG} on {source_state(['circuits', 'benches'])}"]
     table = {}
     failed = []
     for corner in corners:

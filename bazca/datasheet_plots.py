@@ -14,7 +14,7 @@ import numpy as np
 from bazca import devices
 from bazca.constants import FULL_SCALE, NOMINAL_GAIN, TS, corners
 from bazca.enc_bench import name_map
-from bazca.measure import ELECTRON, cds_weight, fit_gain
+from bazca.measure import cds_weight, fit_gain
 from bazca.post import enc
 from bazca.post.common import PATTERNS, read_outputs, schedule
 from bazca.rawfile import RawFileError, read_raw
@@ -218,12 +218,6 @@ def band_powers(plot):
     return widths, result
 
 
-def gain_v_per_electron(folder):
-    plot = first_plot(folder / "enc_gain.raw")
-    freq = plot.scale.real
-    return np.interp(enc.GAIN_FREQUENCY, freq, np.abs(plot["v(outs)"]) * 2 * np.pi * freq) * ELECTRON
-
-
 def noise(folder):
     """Input-referred weighted density (e-^2/Hz) and ENC of every group, checked against the bench's log."""
     plot = first_plot(folder / "enc_noise.raw")
@@ -231,16 +225,14 @@ def noise(folder):
         names = name_map(folder / "cells.spice")
     except KeyError as error:
         raise RunError(f"{folder / 'cells.spice'}: {error.args[0]}") from error
-    gain = gain_v_per_electron(folder)
-    powers = enc.credited(enc.weighted_powers(plot), names)
+    try:
+        gain = enc.gain_v_per_electron(folder, "enc_gain.raw", "outs")
+    except RawFileError as error:
+        raise RunError(f"{folder / 'enc_gain.raw'}: {error}") from error
+    powers = enc.group_sums(enc.credited(enc.weighted_powers(plot), names))
     widths, banded = band_powers(plot)
-    banded = enc.credited(banded, names)
-    owners = enc.assign_groups(list(powers))
-
-    groups = {}
-    for group in devices.NOISE_GROUPS:
-        keys = [key for key, owner in owners.items() if owner == group]
-        groups[group] = (sum(powers[key] for key in keys), sum(banded[key] for key in keys))
+    banded = enc.group_sums(enc.credited(banded, names))
+    groups = {group: (powers[group], banded[group]) for group in devices.NOISE_GROUPS}
     total = sum(power for power, _ in groups.values())
 
     # The plot must show what the enc row signed off, so every figure is compared with the log.

@@ -55,7 +55,7 @@ def parameter(values, *key):
 
 
 def levels(values, *prefix):
-    """Levels of a swept block, sorted, from keys prefix + (level, 'gain')."""
+    """Levels of a swept block, sorted, from keys prefix + (level, quantity)."""
     found = sorted({float(key[len(prefix)]) for key in values
                     if key[:len(prefix)] == prefix and len(key) == len(prefix) + 2})
     if len(found) < 2:
@@ -79,36 +79,32 @@ def kelvin(header):
 def group_spectra(plot, names):
     """Noise power density of each group at the plot's node: {group: V^2/Hz}."""
     spectra = {enc.device_key(vector): plot.vectors[vector].real ** 2 for vector in enc.device_vectors(plot)}
-    spectra = enc.credited(spectra, names)
-    groups = enc.assign_groups(list(spectra))
-    result = {}
-    for key, group in groups.items():
-        result[group] = result.get(group, 0.0) + spectra[key]
-    return result
+    return enc.group_sums(enc.credited(spectra, names))
 
 
-def band(freq):
-    return (freq >= FIT_BAND[0]) & (freq <= FIT_BAND[1])
+def fit_density(freq, density, terms, least=0):
+    """Non-negative weights of `terms` (functions of frequency) through a density, each point weighted by its own size.
+
+    A route that carries no noise at a corner leaves no positive point, and its weights are then
+    zero, so only a fit that asks for `least` points fails without them.
+    """
+    keep = (freq >= FIT_BAND[0]) & (freq <= FIT_BAND[1]) & (density > 0)
+    if keep.sum() < least:
+        raise ValueError("too few points in the noise fit band")
+    f, s = freq[keep], density[keep]
+    rows = np.column_stack([term(f) for term in terms]) / s[:, None]
+    coefficients, _ = nnls(rows, np.ones_like(f))
+    return [float(c) for c in coefficients]
 
 
 def fit_current_noise(freq, density):
-    """a + b f + c f^2 through a current density (A^2/Hz), each point weighted by its own size."""
-    keep = band(freq) & (density > 0)
-    if keep.sum() < 3:
-        raise ValueError("too few points in the noise fit band")
-    f, s = freq[keep], density[keep]
-    rows = np.column_stack((np.ones_like(f), f, f ** 2)) / s[:, None]
-    coefficients, _ = nnls(rows, np.ones_like(f))
-    return model.Noise(*(float(c) for c in coefficients))
+    """a + b f + c f^2 through a current density (A^2/Hz)."""
+    return model.Noise(*fit_density(freq, density, (np.ones_like, lambda f: f, lambda f: f ** 2), least=3))
 
 
 def fit_voltage_noise(freq, density):
-    """w + k/f through a voltage density (V^2/Hz), each point weighted by its own size."""
-    keep = band(freq) & (density > 0)
-    f, s = freq[keep], density[keep]
-    rows = np.column_stack((np.ones_like(f), 1 / f)) / s[:, None]
-    coefficients, _ = nnls(rows, np.ones_like(f))
-    return float(coefficients[0]), float(coefficients[1])
+    """w + k/f through a voltage density (V^2/Hz)."""
+    return tuple(fit_density(freq, density, (np.ones_like, lambda f: 1 / f)))
 
 
 def fit_poles(freq, response, count):
@@ -188,29 +184,25 @@ def channel(blocks, names, enc_figures, temperature):
     _, v2 = response(ac, "xchannel.v2")
     _, hs = response(ac, "xchannel.xhold.hs")
     stage2 = v2 / vcsa
-    taus, gains = {}, {}
+    # CSA TRANSFER AND NOISE AT ITS OUTPUT, REFERRED TO IN, AT EACH DETECTOR CAPACITANCE
+    taus, gains, csa_spectra = {}, {}, {}
+    input_noise = {group: {} for group in model.CSA_GROUPS}
     for label, detector in DETECTORS.items():
         plot = ac if label == "2p" else read_raw(blocks / f"model_ac_{label}.raw")[0]
         f, transimpedance = response(plot, "xchannel.vcsa")
         charge_gain = np.abs(transimpedance) * 2 * np.pi * f
         gains[detector] = float(np.interp(GAIN_FREQUENCY, f, charge_gain))
         taus[detector] = fit_poles(f, charge_gain, 1)[0]
-
-    # NOISE AT THE CSA OUTPUT, REFERRED TO IN
-    input_noise = {group: {} for group in model.CSA_GROUPS}
-    for label, detector in DETECTORS.items():
-        plot = ac if label == "2p" else read_raw(blocks / f"model_ac_{label}.raw")[0]
-        f, transimpedance = response(plot, "xchannel.vcsa")
-        spectra = group_spectra(read_raw(blocks / f"model_noise_vcsa_{label}.raw")[0], names)
+        csa_spectra[label] = group_spectra(read_raw(blocks / f"model_noise_vcsa_{label}.raw")[0], names)
         for group in model.CSA_GROUPS:
-            input_noise[group][detector] = fit_current_noise(f, spectra[group] / np.abs(transimpedance) ** 2)
+            input_noise[group][detector] = fit_current_noise(f, csa_spectra[label][group] / np.abs(transimpedance) ** 2)
 
     # NOISE OF THE SECOND STAGE AT ITS INPUT, AND OF THE FOLLOWERS AT OUTS
     stage2_spectra = group_spectra(read_raw(blocks / "model_noise_v2.raw")[0], names)
     stage2_noise = fit_voltage_noise(freq, stage2_spectra["stage2"] / np.abs(stage2) ** 2)
     # Bias noise reaches V2 through the CSA tail and through the second stage's own bias line. The
     # first is in the CSA's input noise, so what V2 shows beyond it is the second stage's route.
-    csa_route = group_spectra(read_raw(blocks / "model_noise_vcsa_2p.raw")[0], names)["bias"]
+    csa_route = csa_spectra["2p"]["bias"]
     bias_noise = fit_voltage_noise(freq, np.maximum(stage2_spectra["bias"] / np.abs(stage2) ** 2 - csa_route, 0))
     outs_spectra = group_spectra(read_raw(blocks / "model_noise_outs.raw")[0], names)
     # the signal half alone: the reset half's follower is holding and does not reach OUTS

@@ -19,6 +19,7 @@ import numpy as np
 
 from bazca import model
 from bazca.constants import FULL_SCALE, TS, corners
+from bazca.records import list_table
 
 POINTS = 1000
 DETECTORS = (0.5e-12, 1e-12, 2e-12, 3e-12, 5e-12, 7e-12, 10e-12)
@@ -36,13 +37,6 @@ def transistor_points(folder):
     if "transistor_enc_5pf_e" in found:
         points[5e-12] = float(found["transistor_enc_5pf_e"])
     return points
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [rule, line(header), rule] + [line(row) for row in rows] + [rule, ""]
 
 
 def main():
@@ -80,7 +74,7 @@ def main():
             transfers[corner, range_name] = (charges, model.transfer(channel, range_name, charges))
             gain, error, inl = model.gain_figures(channel, range_name, POINTS)
             rows.append((corner, range_name, f"{gain * 1e-12:.4g}", f"{error:+.2f}", f"{inl:.4f}"))
-    lines += table(("Corner", "Range", "Gain (mV/fC)", "Error (%)", "INL (% FS)"), rows)
+    lines += list_table(("Corner", "Range", "Gain (mV/fC)", "Error (%)", "INL (% FS)"), rows) + [""]
 
     # ENC AGAINST DETECTOR CAPACITANCE
     lines += ["ENC against detector capacitance", "--------------------------------", "",
@@ -88,7 +82,7 @@ def main():
               "detector capacitance through its values at 0.5, 2 and 10 pF.", ""]
     header = ("Corner",) + tuple(f"{c * 1e12:g} pF" for c in DETECTORS)
     curves = {corner: [model.enc(channel, c) for c in DETECTORS] for corner, channel in channels.items()}
-    lines += table(header, [(corner,) + tuple(f"{value:.0f}" for value in values) for corner, values in curves.items()])
+    lines += list_table(header, [(corner,) + tuple(f"{value:.0f}" for value in values) for corner, values in curves.items()]) + [""]
 
     # ENC AGAINST CDS INTERVAL
     lines += ["ENC against the CDS interval", "----------------------------", "",
@@ -96,7 +90,7 @@ def main():
               "between the two samples changes.", ""]
     header = ("Corner",) + tuple(f"{t * 1e6:g} us" for t in INTERVALS)
     intervals = {corner: [model.enc(channel, 2e-12, t) for t in INTERVALS] for corner, channel in channels.items()}
-    lines += table(header, [(corner,) + tuple(f"{value:.0f}" for value in values) for corner, values in intervals.items()])
+    lines += list_table(header, [(corner,) + tuple(f"{value:.0f}" for value in values) for corner, values in intervals.items()]) + [""]
 
     if channels:
         worst_corner, worst = model.worst_corner({corner: values[DETECTORS.index(2e-12)]

@@ -13,6 +13,7 @@ import numpy as np
 
 from bazca.constants import FULL_SCALE, NOMINAL_GAIN, POWER_UP_RESET
 from bazca.post.common import read_outputs, schedule
+from bazca.records import list_table, source_state
 from bazca.rawfile import RawFileError, read_raw
 
 CONFIG = Path("psrr/bazca.toml")
@@ -127,24 +128,9 @@ def ripple_figures(run, plot, instants, output, reference):
             "supply_ua": supply_ua(plot)}
 
 
-def source_state():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "circuits", "benches", "bazca", "psrr", "signoff"],
-                           capture_output=True, text=True).stdout.strip()
-    return f"{commit or 'unknown commit'}{' with uncommitted changes' if dirty else ''}"
-
-
 def schematic_blocks(runs):
     names = {match[1].strip() for run in runs for line in run.lines if (match := SCHEMATIC.search(line))}
     return ", ".join(sorted(names)) if names else "not stated by signoff"
-
-
-def table(header, rows):
-    text = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        text.append(f"   * - {row[0]}")
-        text += [f"     - {cell}".rstrip() for cell in row[1:]]
-    return text
 
 
 def number(value, digits=3):
@@ -197,7 +183,7 @@ def write_record(runs, references, results, failed, state, minutes):
         rows.append([corner, range_name, label, f"{figures['pin_mv']:.2f}", number(figures["peak_mv"]),
                      number(figures["rms_mv"]), number(figures["peak_pct"]), number(figures["rms_pct"]),
                      f"{figures['rejection_db']:.1f}"])
-    text += table(header, rows) + [""]
+    text += list_table(header, rows) + [""]
 
     text += paragraphs(
         "Where the channel responds linearly, the error of each period is a sine of the ripple's phase in "
@@ -207,7 +193,7 @@ def write_record(runs, references, results, failed, state, minutes):
     rows = [[corner, range_name, label, number(figures["sine_mv"]), number(figures["sine_rest_mv"], 2),
              number(figures["mean_mv"], 2)]
             for (corner, range_name, label), figures in results.items() if isinstance(figures, dict)]
-    text += (table(header, rows) if rows else ["No run gave a figure."]) + [""]
+    text += (list_table(header, rows) if rows else ["No run gave a figure."]) + [""]
 
     text += paragraphs(
         "The runs without ripple give the error-free output below, with its spread over the 50 periods and "
@@ -220,7 +206,7 @@ def write_record(runs, references, results, failed, state, minutes):
         else:
             rows.append([corner, range_name, f"{figures['output_mv']:.2f}", number(figures["spread_mv"], 2),
                          f"{figures['supply_ua']:.0f}"])
-    text += table(header, rows) + [""]
+    text += list_table(header, rows) + [""]
 
     text += ["Failures", "--------", ""]
     text += ([f"- {line}" for line in failed] + [""]) if failed else paragraphs("Every run ran and gave its figures.")
@@ -237,7 +223,7 @@ def write_record(runs, references, results, failed, state, minutes):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    state = source_state()
+    state = source_state(["circuits", "benches", "bazca", "psrr", "signoff"])
     runs = []
     for corner in CORNERS:
         for range_name in RANGES:

@@ -69,6 +69,13 @@ def assign_groups(keys):
     return groups
 
 
+def group_sums(values):
+    """Sum of the values (powers or spectra) of each noise group's devices: {group: sum}."""
+    owners = assign_groups(list(values))
+    return {group: sum((values[key] for key, owner in owners.items() if owner == group), 0.0)
+            for group in devices.NOISE_GROUPS}
+
+
 def is_signal_half(key):
     return any(matches(key, member) for member in devices.SIGNAL_HALF)
 
@@ -161,9 +168,7 @@ def figures(folder, names):
             failures.append(f"the {path} path carries {share:.2f}% of the output noise")
 
     # GROUPS
-    groups = assign_groups(list(powers))
-    for group in devices.NOISE_GROUPS:
-        power = sum(powers[key] for key, owner in groups.items() if owner == group)
+    for group, power in group_sums(powers).items():
         result[f"share_{group}_pct"] = power / total * 100
         result[f"enc_{group}_e"] = np.sqrt(power) / gain
 
