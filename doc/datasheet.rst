@@ -107,7 +107,10 @@ One period at 500 kS/s lasts 2 us. Times are from the RST rising edge::
    * - charge
      - 760
      - 780
-     - detector current pulse (from the testbench)
+     - collect the detector charge (a current pulse in the testbenches). The rated figures hold
+       for charge collected in this window. Charge collected before SHR falls is lost in the
+       reset sample, and charge collected later in the signal phase has less time to settle and
+       reads low.
    * - SHS
      - 800
      - 1950
@@ -345,7 +348,7 @@ The ENC figures are ``.noise`` estimates at OUTS while SHS tracks, weighted by t
      - 0.2
      - extracted
      - ss_hot
-   * - Full-scale event after a 3x overload
+   * - Full-scale event after a 3x overload (the largest rated), 20 mV/fC range
      -
      - 0.019
      - 0.125
@@ -433,6 +436,13 @@ The ENC figures are ``.noise`` estimates at OUTS while SHS tracks, weighted by t
      - 450 at tt
      - extracted
      - ff_hot
+
+Recovery from an overload is rated up to 3x full scale. Above that the channel fails. A larger
+single event can lose the event of the following period entirely, which then reads near zero or
+below it instead of its charge, and the period after that reads correctly. The CSA output rails,
+and in the next reset the range switch ties the floating range capacitor to the railed output, so
+IN is not back at VREF1 when RST opens. No bench of the project runs an overload above 3x full
+scale.
 
 The supply current at each corner is 415 uA at tt, 298 uA at ss_cold, 431 uA at ss_hot and
 581 uA at ff_hot (the events bench, mean over the run). The constant-gm bias raises every current

@@ -38,8 +38,11 @@ Two techniques set the design apart:
 | SHR, SHS | high tracks the reset and the signal level; each holds on its falling edge |
 | OUTR, OUTS | held levels, each for a 1 pF load |
 
-At 500 kS/s a period is RST 0 to 150 ns, RST2 from 10 ns after the previous SHS falling edge to 400 ns, SHR 320 to 730 ns, charge from
-760 ns, SHS 800 to 1950 ns, and both outputs valid from 1950 to 2320 ns.
+At 500 kS/s a period is RST 0 to 150 ns, RST2 from 10 ns after the previous SHS falling edge to
+400 ns, SHR 320 to 730 ns, charge collected from 760 to 780 ns, SHS 800 to 1950 ns, and both
+outputs valid from 1950 to 2320 ns. The rated figures hold for charge collected between 760 and
+780 ns. Charge collected before SHR falls is lost in the reset sample, and charge collected later
+in the signal phase has less time to settle and reads low.
 
 The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the pins, the timing diagram,
 the operating conditions, every figure with its minimum, typical and maximum over the corners,
@@ -125,6 +128,14 @@ Project rows:
 | settling_signal | ≤ 0.2 | 0.00097 | 0.057 | 0.073 | 0.014 | % FS |
 | overload_recovery | ≤ 0.2 | 0.019 | 0.125 | 0.0011 | 0.011 | % FS |
 | range_change | ≤ 0.2 | 0.012 | 0.0095 | 0.015 | 0.0095 | % FS |
+
+overload_recovery is the full-scale event that follows a single event of 3x full scale in the
+20 mV/fC range, and recovery is rated up to 3x full scale. Above that the channel fails. A larger
+single event can lose the event of the following period entirely, which then reads near zero or
+below it instead of its charge, and the period after that reads correctly. The CSA output rails,
+and in the next reset the range switch ties the floating range capacitor to the railed output, so
+IN is not back at VREF1 when RST opens. No bench of the project runs an overload above 3x full
+scale.
 
 ## Layout
 
