@@ -437,9 +437,9 @@ The ENC figures are ``.noise`` estimates at OUTS while SHS tracks, weighted by t
      - extracted
      - ff_hot
 
-Recovery from an overload is rated up to 3x full scale. Above that the channel fails. A larger
-single event can lose the event of the following period entirely, which then reads near zero or
-below it instead of its charge, and the period after that reads correctly. The CSA output rails,
+Recovery from an overload is rated up to 3x full scale. A larger single event can make
+the channel fail. The event of the following period can then be lost entirely, reading near zero
+or below it instead of its charge, and the period after that reads correctly. In such an event the CSA output rails,
 and in the next reset the range switch ties the floating range capacitor to the railed output, so
 IN is not back at VREF1 when RST opens. No bench of the project runs an overload above 3x full
 scale.

@@ -130,9 +130,9 @@ Project rows:
 | range_change | ≤ 0.2 | 0.012 | 0.0095 | 0.015 | 0.0095 | % FS |
 
 overload_recovery is the full-scale event that follows a single event of 3x full scale in the
-20 mV/fC range, and recovery is rated up to 3x full scale. Above that the channel fails. A larger
-single event can lose the event of the following period entirely, which then reads near zero or
-below it instead of its charge, and the period after that reads correctly. The CSA output rails,
+20 mV/fC range, and recovery is rated up to 3x full scale. A larger single event can make
+the channel fail. The event of the following period can then be lost entirely, reading near zero
+or below it instead of its charge, and the period after that reads correctly. In such an event the CSA output rails,
 and in the next reset the range switch ties the floating range capacitor to the railed output, so
 IN is not back at VREF1 when RST opens. No bench of the project runs an overload above 3x full
 scale.
