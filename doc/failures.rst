@@ -220,6 +220,11 @@ the charge amplifier extracted.
   a well contact for LVS.
 - **LU.a on the tail device.** No P+ may lie 20 um from a well tie, and the 120 um tail had one
   tie at its end. Fix: ties under the source bar every 20 um of a wide PMOS.
+- **LU.b on the two fold sinks.** No part of an N+ active outside a well may lie more than
+  20 um from a substrate tie, and XMN1 and XMN2, 55 um wide, had one tie each at their right
+  end. The kit's DRC deck (read) flags only an active with no part within 20 um of a tie, so
+  the drc of ``signoff run`` passed the cell. Fix: the ties under the source bar every 20 um
+  go under every wide device, NMOS as well as PMOS.
 - **Gain 17 to 19% low, reset step of 132 mV and ENC of 324 e- in the first extracted cut.**
   Every device sat at the bottom of its row, so its risers ran up to 45 um side by side. The
   range switches' VOUT and LOWCAP risers put 15 fF between the two nets, and LOWCAP floats

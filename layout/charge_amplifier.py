@@ -175,16 +175,17 @@ class Mos:
         for xk in [ax + k * 20.0 for k in range(1, int(active // 20.0) + 1)]:
             if xk + 1.8 < ax + active:
                 taps += [(self.s, xk, ys, 0), (self.g, xk + 0.8, yg, 0), (self.d, xk + 1.6, yd, 1)]
-        # body tap on the right; a wide PMOS gets more well taps below its
-        # source bar, since no P+ may lie 20 um from a well tie
+        # body tap on the right; a wide device gets more body taps below its
+        # source bar, since no part of its active may lie over 20 um from a tie
+        # (P+ in a well from a well tie, N+ in the substrate from a substrate tie)
         tx = ax + active + 0.6
         tap = "ntap1" if self.pmos else "ptap1"
         top.add(gdstk.Reference(cells[tap], (tx, ay)))
         taps.append((self.b, tx + TAP / 2, ay + TAP / 2, 0))
         low = ay - 0.31
-        if self.pmos and active > 18.0:
+        if active > 18.0:
             for xt in [ax + 10.0 + 20.0 * k for k in range(int((active - 10.0) // 20.0) + 1)]:
-                top.add(gdstk.Reference(cells["ntap1"], (xt - TAP / 2, ay - 2.1)))
+                top.add(gdstk.Reference(cells[tap], (xt - TAP / 2, ay - 2.1)))
                 taps.append((self.b, xt, ay - 2.1 + TAP / 2, 0))
             low = ay - 2.1 - 0.24
         if self.pmos:
